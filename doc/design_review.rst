@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit was simulated: a first round that hunted ordinary
+operation, limits and budgets, and a second reading that worked concrete cases through the loop and its
+controller. The tables below keep every finding that held, with what was done about it and the test or
+run that now shows it. "Not yet" means the part that would show it is not built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With roles fixed to units, calibration sees only half of the B-pair mismatch, leaving 0.5 to 0.76 °C (3σ)
+       against the 0.2 °C allowed for the residual offset.
+     - serious
+     - Four identical units rotate through the four roles every cycle in both modes.
+     - The sequencer's Icarus testbench checks equal role shares over a conversion. The model runs that
+       would show the residual (model_cal, model_acc) are not yet built.
+   * - 2
+     - An offset appears as os/VBE(t), and VBE(t) falls from 0.61 V at 0 °C to 0.45 V at 70 °C, so a stored
+       offset is right only at the calibration temperature (2.3 to 2.8 °C left).
+     - serious
+     - Rescale the stored offset by VBE(t) at calibration over VBE(t) now.
+     - Not yet. The offset store and rescaling belong to the unfinished part of the controller.
+   * - 3
+     - With the S window on one clock phase, a 45/55 duty gives a −3.5 % ΔVBE slope error.
+     - serious
+     - 37 half-periods a cycle, so the S window alternates between the high and the low phase.
+     - fe_slope run at 45 % duty (``make duty45``), result in :doc:`cpu_and_runs`.
+   * - 4
+     - Precharging the emitter with the base near VBE forward-biases every PNP.
+     - serious
+     - Base at VDD during precharge, at ground in the window, at VB after it, and the top plates shorted
+       at the transfer.
+     - fe_slope prints the largest forward emitter-base voltage of any unit outside its window
+       (off_veb_max_mv).
+   * - 5
+     - Thin-oxide switch leakage swamps the L window and sum1± at the fast corner.
+     - serious
+     - Low-leakage switches on every emitter node and on sum1±.
+     - fe_leak at the fast corner (``make leakage``), result in :doc:`cpu_and_runs`.
+   * - 6
+     - Calibration first means 182 calibration cycles before any normal one, so the whole-loop bench never
+       reaches normal mode.
+     - serious
+     - After reset: start-up wait, one normal conversion, then calibration.
+     - loop64 decodes 64 normal cycles after the start-up wait.
+   * - 7
+     - Calibration on the first cycle after reset, where an error weighs most, before the CMFB has settled.
+     - serious
+     - rst_n is synchronised and the integrators stay in reset for a start-up wait.
+     - The power-up deck at the slow corner, 0 °C (``make powerup``), result in :doc:`cpu_and_runs`.
+       The calibration retry and err are not yet built.
+   * - 8
+     - CI time does not close.
+     - serious
+     - CPU ledger, split power deck, loop64 sized from a measured count.
+     - CPU time of every bench at every corner in :doc:`cpu_and_runs`.
+   * - 9
+     - One-pole settling budget with too small a step.
+     - serious
+     - GBW of at least 330 kHz at slow with 65° margin; settling checked on the real steps.
+     - int1_settle runs normal and calibration steps at reltol 1e-5 and again at half the time step.
+   * - 10
+     - The controller's power was half its flops' clock energy.
+     - moderate
+     - Budget 0.45 µW for the controller.
+     - Not yet in full. The power bench includes the synthesised sequencer only.
+   * - 11
+     - The trim word must be signed, and the corner mean was missing from the budget.
+     - moderate
+     - Trim in two's complement, and a budget line for the corner mean.
+     - Not yet. The trim path is not built.
+   * - 12
+     - Sensitivities were the raw PTAT slope.
+     - minor
+     - Restated as 0.71 mV of ΔVBE or 3.9 mV of VBE(t) per °C.
+     - Not yet. It matters first to the model's budget.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Decoding 64 cycles with steps measured in the same run cancels the bitstream, so a loop whose second
+       integrator never integrates still decodes to the right μ.
+     - serious
+     - loop64 decodes the bits with the CoI weights and adds the second integrator's final state, scaled by
+       the capacitor ratios and by VBE(t) from a separate front-end run.
+     - loop64, and the decoder's unit tests.
+   * - 2
+     - In calibration bs can lock to the clock phase, so a duty error is stored as a false offset.
+     - serious
+     - In calibration the S window moves one half-period earlier where needed, so that the windows of
+       bs = 0 cycles alternate clock phase, and those of bs = 1 cycles too.
+     - The sequencer's Icarus testbench. model_cal at 45 and 55 % duty is not yet built.
+   * - 3
+     - The rotation can lock to the bit pattern, so unit mismatch enters the stored offset.
+     - serious
+     - In calibration, one rotation pointer for bs = 0 cycles and one for bs = 1 cycles. In normal mode,
+       the four rotations are visited in pseudo-random order within each four cycles.
+     - The sequencer's Icarus testbench. model_cal with unit mismatch is not yet built.
+   * - 4
+     - loop64 predicted μ from its own unit voltages, which carry the same vcm disturbance as the loop.
+     - serious
+     - loop64 compares its decoded μ with a front-end run at the same supply and temperature, and the
+       front-end benches take vcm and VB's current from the transistor-level bias.
+     - loop64, fe_slope, fe_pss.

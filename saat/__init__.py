@@ -1,0 +1,1 @@
+"""Measurements and post scripts of the saat temperature sensor."""

@@ -1,0 +1,73 @@
+# saat
+
+saat is a temperature-sensor IP for a wearable patch SoC on SKY130. A capacitively-biased PNP
+front-end produces VBE and a PTAT ΔVBE with no bias current source, and a second-order
+switched-capacitor ΔΣ modulator balances 2ΔVBE against VBE, so the bitstream density is
+μ = 2ΔVBE/VBE(t), about 0.28 at 0 °C and 0.47 at 70 °C. A SystemVerilog controller sequences the
+switches, rotates the four front-end units through their roles and, in a later release, calibrates
+the loop offset at power-up and returns °C after a one-point trim. It runs from 1.62 to 1.98 V and a
+32.768 kHz clock.
+
+```
+        clk ──►┌──────────────────────── saat_ctrl (SystemVerilog) ──────────────────────────┐◄── rst_n, trim[7:0]
+               │ sequencer · unit rotation · bs capture · (decimator, calibration, trim, °C)    │──► temp[15:0], ready, err
+               └──┬──────────────────────┬───────────────┬───────────────┬───────────▲───────┘
+ per-unit phases, tsh            rst1, cm_a/b     smp2, int2, rst2    cmpclk       │ bs
+                  ▼                      ▼               ▼                 ▼           │
+ ┌──────── saat_core ─────────────────────────────────┐ ┌──── saat_int2 ────┐ ┌───────┴───┐
+ │ saat_fe ── sum1± ──► saat_int1 (saat_ota+saat_sc1) │─┤ saat_ota+saat_sc2 ├►│ saat_cmp  │
+ │ 4 units (pnp_05v5, Cs 490 fF)      x1± ────────────┼►│ Cs2, Cint2, Cff   │ │ StrongARM │
+ └────────────────────────────────────────────────────┘ └───────────────────┘ └───────────┘
+              saat_bias (constant-gm, start-up) feeds both OTAs, vcm and the PNPs' off level VB
+```
+
+Each front-end unit is a 490 fF MIM capacitor whose top plate is the emitter of a diode-connected
+`pnp_05v5`. The capacitor is precharged to VDD and discharged through the junction for one
+half-period (S) or 32 (L), and the held voltages give VBE(t) and ΔVBE = (kT/q)·ln 32. The bottom
+plates sample against ground, and the first integrator's summing nodes sit at ground too, so a
+transfer moves only differential charge. The loop is a CIFF cascade of two integrators with
+coefficients 0.5 and 0.5 and a feed-forward capacitor, and a cycle takes 37 half-periods (564.6 µs).
+`doc/` explains the design, its review and the failures met on the way.
+
+## Results
+
+Every figure below comes from the transistor-level schematic (no layout is drawn yet), simulated
+by `signoff` at the corners of the specification: tt (1.8 V, 35 °C), slow (ss, 1.62 V, 0 °C) and
+fast (ff, 1.98 V, 70 °C).
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts that are not built yet, stand in `signoff/pending`, which
+`make test` prints.
+
+## Getting started
+
+The project needs the machine's EDA tools: `signoff` (the sign-off command; only a last line of
+`SIGNOFF PASS` is signed off), ngspice 45 with XSPICE, Verilator, Icarus Verilog and Yosys with
+`read_slang`, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. Python packages (numpy, scipy,
+pytest, matplotlib) are installed by `make` into `build/venv`.
+
+```
+make sim     # builds everything, then runs one whole-modulator conversion at typical and prints μ
+make test    # builds everything, runs the unit tests and signoff run on every configuration
+```
+
+`make sim` prints the decoded μ (`mu_loop`), the front-end's own μ at the same supply and temperature
+(`mu_front`) and their difference (`mu_err`). `make test` ends with the list of open items.
+
+Runs that are too long for CI are make targets whose results are recorded in
+`doc/cpu_and_runs.rst`: `make duty45` (ΔVBE slope at 45 % clock duty), `make leakage` (switch
+leakage at the fast corner) and `make powerup` (power-up at the slow corner).
+
+## Files
+
+| folder | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block, and the connection-only levels |
+| `benches/` | ngspice testbenches |
+| `rtl/` | the controller and its build scripts (d_cosim library, kit-cell netlist) |
+| `saat/` | measurements and bench scripts in Python |
+| `sizing/` | gm/ID tables swept by ngspice and the sizing scripts |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests, the controller's testbench and the planted faults |
+| `doc/` | design notes, the design review, failures, CPU times |
