@@ -1,4 +1,4 @@
-* powerup: supply ramp, reset and start-up wait of the whole modulator, up to the first normal cycle
+* powerup: reset and start-up wait of the whole modulator from its operating point, up to the first normal cycle
 .include cells/saat_int1.spice
 .include cells/saat_int2.spice
 .include cells/saat_core.spice
@@ -7,8 +7,7 @@
 
 .param tclk = {1/32768}
 .param thalf = {tclk/2}
-.param tramp = 1m
-.param treset = {tramp + 4*tclk}
+.param treset = {4*tclk}
 * the wait ends 8 cycles after the synchronised reset, so the first normal cycle starts near tfirst
 .param tfirst = {treset + 2*tclk + 8*37*thalf}
 .param tstop = {tfirst + 4*thalf}
@@ -16,7 +15,9 @@
 .csparam tstop = {tstop}
 .csparam thalf = {thalf}
 
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
+* The bias block's own start-up from a supply ramp is bias_start's case. Here the run starts from the
+* operating point, where the CMFB nodes sit near ground and both OTAs are railed.
+vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} {thalf} 2n 2n {thalf - 2n} {tclk})
 vrst rst_src 0 pwl(0 0 {treset} 0 {treset + 2n} {vdd})
 .model ctrl_logic d_cosim simulation="$ROOT/build/ctrl/saat_ctrl_cosim.so"

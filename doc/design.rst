@@ -62,7 +62,7 @@ After N cycles from reset, x2 = 0.25·(2ΔVBE·N(N−1)/2 − VBE·Σ (N−1−j
 loop64 decodes its 64 normal cycles this way, reading the second integrator's state after the last
 cycle and taking VBE(t) from a separate front-end run at the same supply and temperature. The bits
 then count with the CoI weights, so a loop whose second integrator stopped working no longer decodes
-to the right μ (``tests/test_loop64.py`` has that case). The μ that loop64 compares with,
+to the right μ (the decoder's unit tests have that case). The μ that loop64 compares with,
 2ΔVBE/VBE(t), comes from the same front-end run, fed by ``saat_bias``.
 
 Controller
@@ -83,8 +83,8 @@ Departures from the plan
 
 * The Cs bottom plates sample against ground, not vcm, and the first integrator's input sits at
   ground. Sampling against vcm let every precharge and window start kick vcm by hundreds of
-  millivolts through the bias block's 130 nA driver, and the ΔVBE slope error reached −41 %
-  (``doc/failures/fe_vcm_kicks.rst``).
+  millivolts through the bias block's 130 nA driver, and the ΔVBE slope error reached −41 % (see
+  the failure note "Front-end samples disturbed by vcm").
 * ``saat_sc1`` and ``saat_sc2`` have supply ports (and ``saat_sc2`` a vcm port), which their switches
   need for their bodies and for the sampling reference.
 * loop64 decodes with the CoI weights and the second integrator's residue instead of the mean steps

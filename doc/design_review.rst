@@ -23,8 +23,8 @@ First review
        against the 0.2 °C allowed for the residual offset.
      - serious
      - Four identical units rotate through the four roles every cycle in both modes.
-     - The sequencer's Icarus testbench checks equal role shares over a conversion. The model runs that
-       would show the residual (model_cal, model_acc) are not yet built.
+     - Not yet. The sequencer's Icarus testbench checks equal role shares over a conversion, but the
+       model runs that would show the residual (model_cal, model_acc) are not built.
    * - 2
      - An offset appears as os/VBE(t), and VBE(t) falls from 0.61 V at 0 °C to 0.45 V at 70 °C, so a stored
        offset is right only at the calibration temperature (2.3 to 2.8 °C left).
@@ -35,7 +35,7 @@ First review
      - With the S window on one clock phase, a 45/55 duty gives a −3.5 % ΔVBE slope error.
      - serious
      - 37 half-periods a cycle, so the S window alternates between the high and the low phase.
-     - fe_slope run at 45 % duty (``make duty45``), result in :doc:`cpu_and_runs`.
+     - fe_slope at 45 % duty (``make duty45``): −0.29 %, recorded in CPU time and recorded runs.
    * - 4
      - Precharging the emitter with the base near VBE forward-biases every PNP.
      - serious
@@ -47,7 +47,7 @@ First review
      - Thin-oxide switch leakage swamps the L window and sum1± at the fast corner.
      - serious
      - Low-leakage switches on every emitter node and on sum1±.
-     - fe_leak at the fast corner (``make leakage``), result in :doc:`cpu_and_runs`.
+     - fe_leak at the fast corner (``make leakage``): at most 51 fA into an emitter node, recorded in CPU time and recorded runs. loop_corners and dvbe_slope at fast.
    * - 6
      - Calibration first means 182 calibration cycles before any normal one, so the whole-loop bench never
        reaches normal mode.
@@ -58,13 +58,13 @@ First review
      - Calibration on the first cycle after reset, where an error weighs most, before the CMFB has settled.
      - serious
      - rst_n is synchronised and the integrators stay in reset for a start-up wait.
-     - The power-up deck at the slow corner, 0 °C (``make powerup``), result in :doc:`cpu_and_runs`.
-       The calibration retry and err are not yet built.
+     - The power-up deck at the slow corner, 0 °C (``make powerup``), recorded in CPU time and recorded
+       runs. The calibration retry and err are not yet built.
    * - 8
      - CI time does not close.
      - serious
      - CPU ledger, split power deck, loop64 sized from a measured count.
-     - CPU time of every bench at every corner in :doc:`cpu_and_runs`.
+     - CPU time of every bench at every corner, recorded in CPU time and recorded runs.
    * - 9
      - One-pole settling budget with too small a step.
      - serious

@@ -91,6 +91,7 @@ def main():
     print(f"mu_loop = {mu_loop:.6f}")
     print(f"mu_first_order = {mu_first:.6f}")
     print(f"mu_err = {mu_loop - mu_front:.6f}")
+    print(f"cpu_s = {runs.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

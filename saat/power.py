@@ -25,6 +25,7 @@ def main():
     print(f"analog_uw = {analog_uw:.4f}")
     print(f"ctrl_uw = {controller_uw:.4f}")
     print(f"total_uw = {analog_uw + controller_uw:.4f}")
+    print(f"cpu_s = {runs.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

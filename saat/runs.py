@@ -1,5 +1,6 @@
 """ngspice runs of the project's own decks inside a signoff command bench."""
 
+import resource
 import shutil
 import subprocess
 import sys
@@ -45,3 +46,9 @@ def link(folder, name, target):
     place = folder / name
     place.unlink(missing_ok=True)
     place.symlink_to(target)
+
+
+def child_cpu_seconds():
+    """CPU time of every finished ngspice run of this process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

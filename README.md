@@ -35,7 +35,27 @@ Every figure below comes from the transistor-level schematic (no layout is drawn
 by `signoff` at the corners of the specification: tt (1.8 V, 35 °C), slow (ss, 1.62 V, 0 °C) and
 fast (ff, 1.98 V, 70 °C).
 
-RESULTS_TABLE
+The table is the `signoff run signoff/saat.toml` of 2026-12-21. Each figure is the worst over the
+three corners unless a corner is named, and comes from the schematic (transistors, with estimated
+wire loads).
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.65 % | slow |
+| first integrator settling in a half-period | 25 µV | 0.2 µV | fast |
+| shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | −0.022 °C | slow |
+| OTA1 DC gain, full load | ≥ 65 dB | 72.0 dB | slow |
+| OTA1 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 87.6° / 86.6° | fast |
+| OTA2 DC gain, full load | ≥ 65 dB | 67.0 dB | slow |
+| OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 76.6° / 69.8° | fast / tt |
+| bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C |
+| power at 1.8 V, 35 °C, logic included | ≤ 4 µW | 2.32 µW (analog 2.14, controller 0.18) | tt |
+| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.000014 | tt |
+| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.000026 | slow |
+
+In the same run the whole modulator decoded μ = 0.36296 at tt (front-end 0.36297), 0.27968 at slow
+(0.27971) and 0.48242 at fast (0.48243). The rows of the model, the calibration, the trim and the
+controller's flow are not measured yet, since those parts are not built.
 
 Rows that are not met yet, and parts that are not built yet, stand in `signoff/pending`, which
 `make test` prints.
@@ -56,7 +76,7 @@ make test    # builds everything, runs the unit tests and signoff run on every c
 (`mu_front`) and their difference (`mu_err`). `make test` ends with the list of open items.
 
 Runs that are too long for CI are make targets whose results are recorded in
-`doc/cpu_and_runs.rst`: `make duty45` (ΔVBE slope at 45 % clock duty), `make leakage` (switch
+the note "CPU time and recorded runs" in `doc/`: `make duty45` (ΔVBE slope at 45 % clock duty), `make leakage` (switch
 leakage at the fast corner) and `make powerup` (power-up at the slow corner).
 
 ## Files
