@@ -52,9 +52,16 @@ xmvbnb0 vb_on0 blo0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * bottom plate to ground
 xmbcm0 bot0 bcm0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, 3 kohm at slow puts the bottom plate back at ground within nanoseconds
 
-* bottom plate to sum1p or sum1n
-xmtp0 sum1p tp0 bot0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, both sides sit near 0 V and L=0.15 leaks least of the thin devices
-xmtn0 sum1n tn0 bot0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the sum1p side
+* bottom plate to sum1p or sum1n, stacked with the middle held at ground
+* A window start drags the bottom plate about 0.5 V below ground for a nanosecond at fast and
+* turns on the bottom-side device. The middle is grounded whenever bcm is high, so that charge
+* comes from ground and never from sum1p or sum1n.
+xmtp0 sum1p tp0 tp_mid0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, both sides sit near 0 V and L=0.15 leaks least of the thin devices
+xmtpbot0 tp_mid0 tp0 bot0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, two in series still settle in nanoseconds
+xmtphold0 tp_mid0 bcm0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, a few kohm keeps the middle within a millivolt of ground during a dip
+xmtn0 sum1n tn0 tn_mid0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the sum1p side
+xmtnbot0 tn_mid0 tn0 bot0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the sum1p side
+xmtnhold0 tn_mid0 bcm0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the sum1p side
 
 * unit 1
 xcs1 e1 bot1 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; as unit 0
@@ -104,9 +111,13 @@ xmvbnb1 vb_on1 blo1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * bottom plate to ground
 xmbcm1 bot1 bcm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
 
-* bottom plate to sum1p or sum1n
-xmtp1 sum1p tp1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
-xmtn1 sum1n tn1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+* bottom plate to sum1p or sum1n, stacked with the middle held at ground
+xmtp1 sum1p tp1 tp_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtpbot1 tp_mid1 tp1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtphold1 tp_mid1 bcm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtn1 sum1n tn1 tn_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtnbot1 tn_mid1 tn1 bot1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtnhold1 tn_mid1 bcm1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
 
 * unit 2
 xcs2 e2 bot2 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; as unit 0
@@ -156,9 +167,13 @@ xmvbnb2 vb_on2 blo2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * bottom plate to ground
 xmbcm2 bot2 bcm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
 
-* bottom plate to sum1p or sum1n
-xmtp2 sum1p tp2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
-xmtn2 sum1n tn2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+* bottom plate to sum1p or sum1n, stacked with the middle held at ground
+xmtp2 sum1p tp2 tp_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtpbot2 tp_mid2 tp2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtphold2 tp_mid2 bcm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtn2 sum1n tn2 tn_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtnbot2 tn_mid2 tn2 bot2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtnhold2 tn_mid2 bcm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
 
 * unit 3
 xcs3 e3 bot3 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; as unit 0
@@ -208,9 +223,13 @@ xmvbnb3 vb_on3 blo3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * bottom plate to ground
 xmbcm3 bot3 bcm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
 
-* bottom plate to sum1p or sum1n
-xmtp3 sum1p tp3 bot3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
-xmtn3 sum1n tn3 bot3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+* bottom plate to sum1p or sum1n, stacked with the middle held at ground
+xmtp3 sum1p tp3 tp_mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtpbot3 tp_mid3 tp3 bot3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtphold3 tp_mid3 bcm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtn3 sum1n tn3 tn_mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtnbot3 tn_mid3 tn3 bot3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
+xmtnhold3 tn_mid3 bcm3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as unit 0
 
 * VB generator
 xqvb vss vss ib_vb sky130_fd_pr__pnp_05v5_W0p68L0p68 ; same device as the units, so VB tracks their VBE
@@ -244,4 +263,12 @@ xmenablen1 short_on_n tsh_late enable_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xmenablen2 enable_mid bcm_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xmshinvp short_on short_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives eight gates
 xmshinvn short_on short_on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+
+* short charge dummy
+* Closing the short pulls channel charge out of the top plates, and with the bottom plates on
+* sum1p and sum1n it lifted their common mode by up to 2.7 mV a transfer. The dummy on the centre
+* gives the same charge back just after the short closes, so we invert short_on once more.
+xmdummyinvp short_on_late_n short_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xmdummyinvn short_on_late_n short_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xmdummy short_center short_on_late_n short_center vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; channel area and gate edge of the eight short devices
 .ends saat_fe

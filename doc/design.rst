@@ -18,13 +18,19 @@ are VBE(t) and VBE(32t) and their difference is ΔVBE ≈ (kT/q)·ln 32.
 The bottom plates sample against ground, and the first integrator's summing nodes sum1± sit at
 ground too. At the transfer (h34) the four top plates are shorted together and each bottom plate
 moves from ground to sum1+ or sum1−, so the integrator receives
-Cs·[(V_AP − V_AN) + (V_BP − V_BN)] and no common-mode charge. A unit in state Z is emptied to ground
+Cs·[(V_AP − V_AN) + (V_BP − V_BN)] and no common-mode charge. Closing the short draws channel
+charge from the top plates, which would lift the common mode of sum1± by a few millivolts at every
+transfer, because nothing regulates it between integrator resets. A dummy device on the short's
+centre, as large as the eight short devices together, gives that charge back just after the short
+has closed. A unit in state Z is emptied to ground
 and holds 0 V. Its empty switch stays closed until the top plates are shorted, so the switch's
 channel charge spreads over all four units and cancels between sum1+ and sum1−.
 
 The switches on the emitters are thick-oxide or stacked with a held middle node, because 0.2 pA
-into an L node at the fast corner already costs 0.15 °C. The switches on sum1± are plain NMOS with
-both sides near 0 V, so they see almost no channel or junction voltage.
+into an L node at the fast corner already costs 0.15 °C. The switches on sum1± are pairs of thin
+NMOS devices in series with both sides near 0 V, so they see almost no channel or junction voltage.
+Their middle node is grounded while bcm is high, because a window start drags the bottom plate
+about 0.5 V below ground for a nanosecond and would otherwise draw charge out of sum1±.
 
 ============  ==================  ======================  ==================
 mode          bs                  A pair (P, N)           B pair (P, N)

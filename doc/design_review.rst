@@ -123,3 +123,57 @@ Second review
      - loop64 compares its decoded μ with a front-end run at the same supply and temperature, and the
        front-end benches take vcm and VB's current from the transistor-level bias.
      - loop64, fe_slope, fe_pss.
+
+Review of ground-referenced sampling
+------------------------------------
+
+Moving the Cs bottom plates and the first integrator's input to ground changed the architecture, so
+the change was reviewed the same way, by a reader who had only the requirements, the plan and the
+design note. The reader worked the cases with hand calculations and short ngspice runs of the kit's
+models, mismatch included (fixed seeds), and found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fast, a window start pulls the unit's bottom plate to −0.48 V for about 1 ns, which turns on its
+       two off transfer switches, and they draw 0.52 fC from each summing node. With mismatch the
+       difference between tp and tn spreads by 1.07 fC, and a Z unit has no such event, so the error
+       depends on bs: 3σ is 4.2·10⁻³ in μ, about 1.5 °C at fast.
+     - serious
+     - Stacked transfer switches whose middle node is grounded while they are off, so the dip draws from
+       ground.
+     - Fixed. The middle of each stacked transfer switch is grounded while bcm is high. The reviewer's
+       decks then read +0.00002 fC per window start at fast (3σ in μ 5·10⁻⁷ over 6 seeds). Recorded in
+       the failure note "Summing-node charge at window starts and transfers".
+   * - 2
+     - The summing nodes' common mode is not regulated between resets and settles at +9 to +12 mV at
+       fast and +24 to +27 mV at slow, because the top-plate short closes after the transfer switches.
+       At fast the eight transfer switches then leak about 0.84 pA a node, and with mismatch the net
+       leakage has σ = 1.16 pA against the 0.1 pA budget.
+     - serious
+     - Close the top-plate short before the bottom plates join the summing nodes, so that the transfer
+       causes no common-mode step.
+     - Partly fixed. A dummy device on the short's centre gives the channel charge back, and the 40-cycle
+       runs end at −2.5 mV (fast) and +2.9 mV (slow). Closing the short first does not help, as the
+       failure note explains. The net leakage with mismatch at these levels is not yet simulated, and
+       stands as open.
+   * - 3
+     - The first OTA's input offset has σ = 3.3 mV with the kit's mismatch, and 9 mV between the summing
+       nodes makes the transfer switches leak 0.48 pA net at fast, 70 °C. The calibration cancels this
+       only at its own temperature.
+     - moderate
+     - Store the offset (auto-zero, or the chopping of the first OTA that a later release may add), or
+       make the switch leakage independent of the input voltage.
+     - Not yet. Listed as open.
+
+The cases that held: the first OTA's input pair keeps 0.25 V or more at ff, 1.62 V, 70 °C, and its
+sinks 0.23 V; summing-node excursions at a transfer (−155 mV at slow) forward-bias no junction
+measurably; the charge injection of the reset and transfer switches is common-mode; the mean of the
+shorted top plates stays 130 mV or more below VB.

@@ -55,10 +55,12 @@ SWITCHES = [
      "empties 0.6 V to microvolts within a half-period"),
     ("tsh", "nfet_01v8", 0.15, VDD_SLOW - SHARE_LEVEL - BODY_SHIFT, 100e3,
      "two in series share the top plates in well under 1 us"),
-    ("tp, tn", "nfet_01v8", 0.15, VDD_SLOW, 50e3,
-     "far below the integrator's time constant, and L=0.15 leaks least of the thin devices"),
+    ("tp, tn", "nfet_01v8", 0.15, VDD_SLOW, 25e3,
+     "two in series far below the integrator's time constant, and L=0.15 leaks least of the thin devices"),
     ("bcm", "nfet_01v8", 0.15, VDD_SLOW, 30e3,
      "bottom plate back at ground within 20 ns of a window edge"),
+    ("middle", "nfet_01v8", 0.15, VDD_SLOW, 30e3,
+     "holds the stack's middle near ground while a window start drags the bottom plate below it"),
 ]
 MINIMUM_WIDTH = {"pfet_g5v0d10v5": 0.42, "nfet_g5v0d10v5": 0.42, "nfet_01v8": 0.42,
                  "pfet_01v8_lvt": 0.42, "pfet_01v8": 0.42}
@@ -74,6 +76,13 @@ def size_switches(switches=SWITCHES, resistance=resistance_per_um):
     return sizes
 
 
+def dummy_width(devices, width):
+    """Width at the same L that matches the channel area and gate edge of `devices` switches."""
+    if not (devices >= 1 and width > 0):
+        raise ValueError(f"need at least one device of positive width, got {devices} x {width}")
+    return snap(devices * width)
+
+
 def check_deck(sizes, corner, temp, vdd):
     """One ngspice run: on-resistance of each switch near its working level, and off leakage."""
     lines = [f"* saat_fe switch check at {corner}", f".lib {KIT_LIB} {corner}", f".temp {temp}",
@@ -85,6 +94,7 @@ def check_deck(sizes, corner, temp, vdd):
         "tsh": ("0", "vdd", "0", "0", SHARE_LEVEL + 0.01, SHARE_LEVEL, "vcm", 0.35),
         "tp, tn": ("0", "vdd", "0", "0", 0.01, None, "0", SUM_DRIFT),
         "bcm": ("0", "vdd", "0", "0", 0.01, None, "0", SUM_DRIFT),
+        "middle": ("0", "vdd", "0", "0", 0.01, None, "0", SUM_DRIFT),
     }
     probes = []
     for index, (name, (device, width, length, *_)) in enumerate(sizes.items()):
@@ -165,9 +175,14 @@ def main():
     for label, resistance in (("precharge", slow[0][0]),
                               ("top-plate short", 2 * slow[names.index("tsh")][0]),
                               ("bottom plate to ground", slow[names.index("bcm")][0]),
-                              ("transfer to sum1", slow[names.index("tp, tn")][0])):
+                              ("transfer to sum1", 2 * slow[names.index("tp, tn")][0])):
         tau = resistance * CS
         print(f"{label}: time constant {tau * 1e9:.0f} ns, {HALF_PERIOD / tau:.0f} of them in a half-period")
+
+    # two short devices in each unit, given back by one dummy on the centre
+    device, width, length, *_ = sizes["tsh"]
+    print(f"short dummy: {device} W = {dummy_width(8, width)} L = {length}, "
+          f"the channel charge of the eight short devices")
 
     # four transfer switches on each summing node
     per_mv = summing_leakage_per_mv(fast[names.index("tp, tn")][1])

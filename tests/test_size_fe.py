@@ -88,3 +88,14 @@ def test_check_deck_turns_the_transfer_switch_on_from_ground():
     assert on.split()[1:5] == [f"d{index}", "vdd", "0", "0"]
     assert off.split()[1:5] == [f"l{index}", "0", "0", "0"]
     assert f"vl{index} l{index} 0 {size_fe.SUM_DRIFT}" in deck
+
+
+def test_dummy_matches_the_eight_short_devices():
+    assert size_fe.dummy_width(8, 0.42) == pytest.approx(3.36)
+    assert size_fe.dummy_width(4, 0.42) == pytest.approx(1.68)
+
+
+@pytest.mark.parametrize("devices, width", [(0, 0.42), (8, 0.0), (8, float("nan"))])
+def test_dummy_rejects_no_devices(devices, width):
+    with pytest.raises(ValueError, match="at least one device"):
+        size_fe.dummy_width(devices, width)
