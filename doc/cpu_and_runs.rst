@@ -5,22 +5,23 @@ CPU time of the benches
 -----------------------
 
 Each ngspice run uses one thread, so its wall time is its CPU time. The table gives the wall time of
-every run in the ``signoff run`` of 2026-12-21 on this project's first complete schematic, with all
-runs sharing 8 cores. loop64 and power run two decks side by side, so their CPU time is up to twice
-the figure given. The whole spec check took 1,977 s (33 minutes).
+every run in the ``signoff run`` inside ``.ci/run`` on a clean clone of commit aa1b713 (2026-12-21),
+with all runs sharing 8 cores. loop64 and power run two decks side by side, and the CPU time that
+they print (cpu_s) is given in brackets. The whole spec check took 1,950 s (33 minutes), and the
+build before it about two minutes.
 
-=============  ========  ========  ========  ======================================
-bench          tt (s)    slow (s)  fast (s)  note
-=============  ========  ========  ========  ======================================
-fe_slope       26        25        27        0 and 70 °C in one run
-fe_pss         28        26        37        four supply and temperature points
-ota1_ac        1         5         3
-ota2_ac        0.4       1         2
-int1_settle    122       116       133       two transients at reltol 1e-5
-bias_start     1         0.5       0.5       per temperature, 0 and 70 °C
-power          553       not run   not run   analog deck and controller deck in parallel
-loop64         1,847     1,792     1,945     loop deck and front-end deck in parallel
-=============  ========  ========  ========  ======================================
+=============  ==============  ==============  ==============  ====================================
+bench          tt (s)          slow (s)        fast (s)        note
+=============  ==============  ==============  ==============  ====================================
+fe_slope       28              28              33              0 and 70 °C in one run
+fe_pss         30              30              40              four supply and temperature points
+ota1_ac        1               5               3
+ota2_ac        1               1               2
+int1_settle    135             127             136             two transients at reltol 1e-5
+bias_start     1               1               1               per temperature, 0 and 70 °C
+power          515 (596)       not run         not run         analog and controller decks
+loop64         1,859 (1,862)   1,817 (1,823)   1,915 (1,921)   loop deck and front-end deck
+=============  ==============  ==============  ==============  ====================================
 
 loop64 dominates. It simulates 72 cycles (40.8 ms) of about 680 devices, of which 216 are the kit
 buffers that drive the controller's outputs, and takes about 4,000 time points per cycle at about
@@ -30,24 +31,25 @@ The planted fault reruns ota1_ac only, in 5 s.
 Recorded runs
 -------------
 
-These runs are too long or too special for CI and are make targets. Their results are recorded here.
+These runs are too long or too special for CI and are make targets. Their results are recorded here,
+each from the schematic of commit aa1b713, run on 2026-12-21.
 
 ΔVBE slope at 45 % clock duty (``make duty45``)
    ``signoff sim signoff/saat.toml fe_slope --corner tt --at duty=0.45`` read a slope error of
-   −0.29 % (2026-12-21, schematic, ground-referenced front-end), against −0.43 % at 50 % duty.
-   The S window falls once in each clock phase over the two measured cycles.
+   −0.29 %, against −0.43 % at 50 % duty. The S window falls once in each clock phase over the two
+   measured cycles.
 
 Switch leakage at the fast corner (``make leakage``)
-   ``signoff sim signoff/saat.toml fe_leak --corner fast`` (2026-12-21, schematic) read at most
-   51 fA into an emitter node (an S unit), 35 fA into an L node and 47 fA into the shorted top plates,
-   against a budget of 200 fA. With sum1+ and sum1− at 0 V the net leakage into them is 0. It grows by
-   about 50 fA for each millivolt between them, so the 100 fA budget holds while they stay within
-   about 2 mV of each other.
+   ``signoff sim signoff/saat.toml fe_leak --corner fast`` read at most 51 fA into an emitter node
+   (an S unit), 35 fA into an L node and 47 fA into the shorted top plates, against a budget of
+   200 fA. With sum1+ and sum1− at 0 V the net leakage into them is 0. It grows by about 50 fA for
+   each millivolt between them, so the 100 fA budget holds while they stay within about 2 mV of each
+   other.
 
 Power-up at the slow corner (``make powerup``)
-   ``signoff sim signoff/saat.toml powerup --corner slow`` (2026-12-21, schematic, ss, 1.62 V, 0 °C)
-   starts the whole modulator from its operating point, where both OTAs are railed, and runs the
-   synchronised reset and the eight-cycle start-up wait. At the release of the integrators (4.70 ms)
-   the output common mode of the first integrator sits 8.1 mV above vcm and that of the second
-   8.7 mV above, both outputs are balanced, and the first integrator's common mode moved by
-   −0.036 mV over the last cycle of the wait. The CMFB has settled well before the first normal cycle.
+   ``signoff sim signoff/saat.toml powerup --corner slow`` (ss, 1.62 V, 0 °C) starts the whole
+   modulator from its operating point, where both OTAs are railed, and runs the synchronised reset
+   and the eight-cycle start-up wait. At the release of the integrators (4.70 ms) the output common
+   mode of the first integrator sits 8.1 mV above vcm and that of the second 8.7 mV above, both
+   outputs are balanced, and the first integrator's common mode moved by −0.033 mV over the last
+   cycle of the wait. The CMFB has settled well before the first normal cycle.

@@ -35,14 +35,14 @@ Every figure below comes from the transistor-level schematic (no layout is drawn
 by `signoff` at the corners of the specification: tt (1.8 V, 35 °C), slow (ss, 1.62 V, 0 °C) and
 fast (ff, 1.98 V, 70 °C).
 
-The table is the `signoff run signoff/saat.toml` of 2026-12-21. Each figure is the worst over the
-three corners unless a corner is named, and comes from the schematic (transistors, with estimated
-wire loads).
+The table is the `signoff run signoff/saat.toml` inside `.ci/run` on a clean clone of commit
+aa1b713 (2026-12-21). Each figure is the worst over the three corners unless a corner is named, and
+comes from the schematic (transistors, with estimated wire loads).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.65 % | slow |
-| first integrator settling in a half-period | 25 µV | 0.2 µV | fast |
+| first integrator settling in a half-period | 25 µV | 0.4 µV | fast |
 | shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | −0.022 °C | slow |
 | OTA1 DC gain, full load | ≥ 65 dB | 72.0 dB | slow |
 | OTA1 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 87.6° / 86.6° | fast |
@@ -50,11 +50,11 @@ wire loads).
 | OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 76.6° / 69.8° | fast / tt |
 | bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C |
 | power at 1.8 V, 35 °C, logic included | ≤ 4 µW | 2.32 µW (analog 2.14, controller 0.18) | tt |
-| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.000014 | tt |
-| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.000026 | slow |
+| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.000024 | tt |
+| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.000067 | fast |
 
-In the same run the whole modulator decoded μ = 0.36296 at tt (front-end 0.36297), 0.27968 at slow
-(0.27971) and 0.48242 at fast (0.48243). The rows of the model, the calibration, the trim and the
+In the same run the whole modulator decoded μ = 0.36295 at tt (front-end 0.36297), 0.27967 at slow
+(0.27971) and 0.48237 at fast (0.48243). The rows of the model, the calibration, the trim and the
 controller's flow are not measured yet, since those parts are not built.
 
 Rows that are not met yet, and parts that are not built yet, stand in `signoff/pending`, which
@@ -64,8 +64,8 @@ Rows that are not met yet, and parts that are not built yet, stand in `signoff/p
 
 The project needs the machine's EDA tools: `signoff` (the sign-off command; only a last line of
 `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE, Verilator, Icarus Verilog and Yosys with
-`read_slang`, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. Python packages (numpy, scipy,
-pytest, matplotlib) are installed by `make` into `build/venv`.
+`read_slang`, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. The Python packages (numpy and pytest) are
+installed by `make` into `build/venv`.
 
 ```
 make sim     # builds everything, then runs one whole-modulator conversion at typical and prints μ
