@@ -34,7 +34,7 @@ def cycle_starts(run, vdd, cycles=CYCLES):
 
 
 def decode_loop(run, vdd, vbe, cycles=CYCLES):
-    """(mu, bits, x2 state, x1 steps) of the first conversion of a run."""
+    """(mu, first-order mu, bits, x2 state, x1 steps) of the first conversion of a run."""
     time = run["time"]
     starts = cycle_starts(run, vdd, cycles)
     if np.any(waves.value_at(time, run["mode"], starts + 6.5 * HALF_PERIOD) > vdd / 2):
@@ -54,8 +54,10 @@ def decode_loop(run, vdd, vbe, cycles=CYCLES):
 
     # second integrator's state after the last cycle, read at h36 of that cycle
     end = starts[-1] + 36.5 * HALF_PERIOD
-    x2_state = float(waves.value_at(time, x2, end) - FEED_FORWARD * waves.value_at(time, x1, end))
-    return decode.mu_from_bits(bits, x2_state, vbe), bits, x2_state, steps
+    x1_state = float(waves.value_at(time, x1, end))
+    x2_state = float(waves.value_at(time, x2, end)) - FEED_FORWARD * x1_state
+    return (decode.mu_from_bits(bits, x2_state, vbe), decode.mu_first_order(bits, x1_state, vbe),
+            bits, x2_state, steps)
 
 
 def front_end_values(text):
@@ -79,9 +81,7 @@ def main():
     vbe, dvbe = front_end_values(front_text)
     mu_front = 2 * dvbe / vbe
     run = waves.read_wrdata(folder / "loop64_waves.txt", LOOP_VECTORS)
-    mu_loop, bits, x2_state, steps = decode_loop(run, vdd, vbe)
-    mu_first = decode.mu_first_order(bits, waves.value_at(run["time"], X1_SIGN * (run["x1p"] - run["x1n"]),
-                                                          cycle_starts(run, vdd)[-1] + 36.5 * HALF_PERIOD), vbe)
+    mu_loop, mu_first, bits, x2_state, steps = decode_loop(run, vdd, vbe)
     print(f"ones = {int(bits.sum())}")
     print(f"x2_state_mv = {1000 * x2_state:.4f}")
     print(f"step0_mv = {1000 * steps[bits == 0].mean():.4f}")

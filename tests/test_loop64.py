@@ -45,13 +45,14 @@ def synthetic_run(mu, vbe=0.55, cycles=66, release_cycle=2, x1_sign=+1, drop_int
 
 @pytest.mark.parametrize("mu", [0.3, 0.3871, 0.45])
 def test_decode_of_synthetic_run_is_exact(mu):
-    found, bits, _, steps = loop64.decode_loop(synthetic_run(mu), VDD, 0.55)
+    found, first, bits, _, steps = loop64.decode_loop(synthetic_run(mu), VDD, 0.55)
     assert found == pytest.approx(mu, abs=1e-9)
+    assert first == pytest.approx(mu, abs=1e-9)
     assert len(bits) == loop64.CYCLES
 
 
 def test_steps_follow_the_bits():
-    _, bits, _, steps = loop64.decode_loop(synthetic_run(0.4), VDD, 0.55)
+    _, _, bits, _, steps = loop64.decode_loop(synthetic_run(0.4), VDD, 0.55)
     assert steps[bits == 0] == pytest.approx(0.5 * 0.4 * 0.55)
     assert steps[bits == 1] == pytest.approx(0.5 * (0.4 * 0.55 - 0.55))
 
