@@ -8,9 +8,9 @@ export PIP_NO_CACHE_DIR := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/size_*.py)
 
-.PHONY: all venv gmid sizes ctrl synth sim test pytest signoff pending duty45 leakage powerup cputime clean
+.PHONY: all venv gmid sizes ctrl synth gds plots sim test pytest signoff pending duty45 leakage powerup sum1-cm crossings cputime clean
 
-all: venv gmid sizes ctrl synth
+all: venv gmid sizes ctrl synth gds
 
 # Python environment
 venv: $(VENV)/ready
@@ -45,9 +45,29 @@ synth: $(BUILD)/ctrl/saat_ctrl.spice
 $(BUILD)/ctrl/saat_ctrl.spice: rtl/saat_ctrl.sv rtl/synth.sh rtl/spice_netlist.py
 	bash rtl/synth.sh
 
-# one conversion at typical
+# layouts: each drawn cell is one gdstk script, and the core places the other three
+LAYOUTS := saat_fe saat_ota saat_sc1 saat_core
+gds: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/devices.py $(VENV)/ready
+	@mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/$*.py $@
+
+$(BUILD)/gds/saat_core.gds: $(BUILD)/gds/saat_fe.gds $(BUILD)/gds/saat_ota.gds $(BUILD)/gds/saat_sc1.gds
+
+# the committed layout plots in doc/, drawn from the GDS by KLayout's Python module
+plots: gds
+	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py $(BUILD)/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
+# One conversion at typical. The model that model_agree compares with comes later, so signoff sim
+# misses that row and the target succeeds on loop_typ, the conversion's own row.
+SIM_LOG := $(BUILD)/signoff/saat.sim.loop64/spec/loop64/tt/loop64.log
 sim: all
-	signoff sim signoff/saat.toml loop64 --corner tt
+	@echo "loop64 at typical: the start-up wait and 64 normal cycles of the whole modulator in"
+	@echo "transistors, about 25 minutes of one core, with a front-end run beside it."
+	@$(PYTHON) -m saat.progress $(SIM_LOG) -- signoff sim signoff/saat.toml loop64 --corner tt \
+	  | tee $(BUILD)/sim.log; true
+	@grep -q '^row loop_typ, met' $(BUILD)/sim.log
 
 # tests and sign-off
 test: all pytest signoff
@@ -55,10 +75,18 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, and their reports follow in turn
 signoff:
-	@status=0; \
+	@mkdir -p $(BUILD)/logs
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(BUILD)/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; cat $(BUILD)/logs/signoff_$$name.log; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -76,6 +104,20 @@ leakage: all
 
 powerup: all
 	signoff sim signoff/saat.toml powerup --corner slow | tee $(BUILD)/powerup.log
+
+sum1-cm: all
+	bash rtl/build_cosim.sh 120
+	signoff sim signoff/saat.toml sum1_cm --corner fast | tee $(BUILD)/sum1_cm.log
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := slow_hv fast_lv slow_lowrc fast_highrc
+CROSSING_BENCHES := fe_slope ota1_ac ota2_ac int1_settle bias_start cmp
+crossings: $(CROSSINGS:%=crossing-%)
+
+crossing-%: all
+	@mkdir -p $(BUILD)/crossings
+	signoff sim signoff/crossings/saat.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
+	  --out $(BUILD)/signoff/crossing-$* | tee $(BUILD)/crossings/$*.log
 
 clean:
 	rm -rf $(BUILD)

@@ -10,6 +10,9 @@
 .param cycles = {abs(duty - 0.5) < 1e-6 ? 2 : 3}
 .include fe_drive.inc
 
+* neighbour block, dropped where the configuration lists it
+.include ../cells/saat_bias.spice
+
 .csparam tclk = {tclk}
 .csparam duty = {duty}
 .csparam tlead = {tlead}

@@ -1,8 +1,10 @@
 * saat_core with the second integrator's load: settling of x1 after normal and calibration transfers
 
 .include ../cells/saat_core.spice
-.include ../cells/saat_int1.spice
 .include ../cells/saat_int2.spice
+.include ../cells/saat_ota.spice
+.include ../cells/saat_sc2.spice
+.include ../cells/saat_bias.spice
 .options reltol=1e-5
 
 * Both integrators start in reset, and 12 pairs of short CMFB refreshes bring their outputs off
@@ -12,6 +14,8 @@
 * Cycle 0 is normal with bs = 0 (units 0 and 2 in S, 1 and 3 in L), cycle 1 is calibration with
 * bs = 0 (unit 3 in Z) and cycle 2 calibration with bs = 1 (unit 2 in Z). The transfers start in
 * slots 35, 74 and 113, and the run ends with slot 117. The second run halves the step limit.
+* A 2 us step limit read the extracted core's slow tail at less than half its size (9 uV against
+* 20 uV with 0.5 us and 0.25 us), so the first run is held to 0.5 us.
 .param th = {1/65536}
 .param tlead = 62u
 .param tedge = 1n
@@ -141,7 +145,7 @@ let settled = vector(3)
 let before = vector(3)
 let settle = vector(2)
 let run = 0
-foreach tmax 2u 1u
+foreach tmax 0.5u 0.25u
   tran 100n $&tstop 0 $tmax
   let x1 = v(x1p) - v(x1n)
   let c = 0

@@ -18,19 +18,19 @@
 
 vdd vdd 0 {vdd}
 
-* 32.768 kHz clock and power-on reset, each through a kit buffer
+* 32.768 kHz clock, and the power-on reset through a kit buffer
 vclk clk_src 0 pulse(0 {vdd} {thalf} 2n 2n {thalf - 2n} {tclk})
 vrst rst_src 0 pwl(0 0 {treset} 0 {treset + 2n} {vdd})
 .model ctrl_logic d_cosim simulation="./saat_ctrl_cosim.so"
 .include benches/ctrl_cosim.inc
 
 xana vdd 0 pre0 pre1 pre2 pre3 emp0 emp1 emp2 emp3 bhi0 bhi1 bhi2 bhi3
-+ blo0 blo1 blo2 blo3 bcm0 bcm1 bcm2 bcm3 tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tsh
-+ rst1 rst2 smp2 int2 cmpclk cm_a cm_b bs saat_analog
++ blo0 blo1 blo2 blo3 bcm bcm bcm bcm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tsh
++ reset reset smp2 int2 cmpclk cm_a cm_b bs saat_analog
 
 .control
-save v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(bs) v(rst1) v(tsh) v(mode) v(run) i(vdd)
+save v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(bs) v(reset) v(tsh) v(mode) v(run)
 tran 50n $&tstop 0 1u
-wrdata loop64_waves.txt v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(bs) v(rst1) v(tsh) v(mode) v(run)
+wrdata loop64_waves.txt v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(bs) v(reset) v(tsh) v(mode) v(run)
 .endc
 .end

@@ -1,5 +1,8 @@
 * saat_ota in the first integrator: open-loop gain, differential and common-mode loop gain
 
+.include ../cells/saat_bias.spice
+.include ../cells/saat_sc1.spice
+.include ../cells/saat_sc2.spice
 .include ../cells/saat_int2.spice
 
 vdd vdd 0 {vdd}
@@ -19,26 +22,33 @@ xdrv_transfer transfer_src vss vss vdd vdd tr sky130_fd_sc_hd__buf_2
 vsample sample_src 0 {vdd}
 xdrv_sample sample_src vss vss vdd vdd smp2 sky130_fd_sc_hd__buf_2
 
-* Front-end at the transfer (h34) as a fixture. AP and BP are switched onto sum1p, AN and BN onto
-* sum1n, and each bottom plate also carries its open switches to the other summing node and to
-* ground. The bottom plates sample against ground, so sum1 sits near 0 V. The emitters are shorted
-* through two series switches each, and 1 Gohm gives them their DC level near the mean of the samples.
+* Front-end at the transfer (h34) as a fixture, with the switches of saat_fe. AP and BP are
+* switched onto the sum1p bus and AN and BN onto the sum1n bus by minimum transfer switches, and
+* each bus onto its summing node by the thick-oxide switch that tsh drives. Each bottom plate also
+* carries its open switches to the other bus and to ground, and each bus its open grounding switch.
+* In hold every one of them is open. The bottom plates sample against ground, so sum1 sits near
+* 0 V. The emitters are shorted through two series switches each, and 1 Gohm gives them their DC
+* level near the mean of the samples.
 xcap eap bap sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xcbp ebp bbp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xcan ean ban sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xcbn ebn bbn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xtap sum1p tr bap lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoap sum1n lo bap lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgap bap lo vss lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtbp sum1p tr bbp lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xobp sum1n lo bbp lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgbp bbp lo vss lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtan sum1n tr ban lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoan sum1p lo ban lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgan ban lo vss lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtbn sum1n tr bbn lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xobn sum1p lo bbn lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgbn bbn lo vss lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtap bus_p tr bap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoap bus_n lo bap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgap bap lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtbp bus_p tr bbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xobp bus_n lo bbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgbp bbp lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtan bus_n tr ban vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoan bus_p lo ban vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgan ban lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtbn bus_n tr bbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xobn bus_p lo bbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgbn bbn lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsump sum1p tr bus_p vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsumn sum1n tr bus_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbusp bus_p lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbusn bus_n lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsap1 eap hi sap lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsap2 sap hi top lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsbp1 ebp hi sbp lo sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -86,21 +96,23 @@ cx2n x2n vss 30f
 * wiring, as in saat_core and saat_analog
 csum1p sum1p vss 5f
 csum1n sum1n vss 5f
+cbusp bus_p vss 5f
+cbusn bus_n vss 5f
 cx1p x1p vss 10f
 cx1n x1n vss 10f
 cvcm vcm vss 20f
 
-* Continuous equivalent of the SC CMFB. Each refresh capacitor (25 fF, five refreshes in 564.6 us)
-* acts as 4.5 Gohm in series with its stored vcm - nr between an output and vctl. With cm_a and
+* Continuous equivalent of the SC CMFB. Each refresh capacitor (25 fF, two refreshes in 564.6 us)
+* acts as 11 Gohm in series with its stored vcm - nr between an output and vctl. With cm_a and
 * cm_b held low this gives vctl its DC level and the outputs their SC load.
 e1p x1p r1p vcm xota.nr 1
-r1p r1p xota.vctl 4.5g
+r1p r1p xota.vctl 11g
 e1n x1n r1n vcm xota.nr 1
-r1n r1n xota.vctl 4.5g
+r1n r1n xota.vctl 11g
 e2p x2p r2p vcm xint2.xota.nr 1
-r2p r2p xint2.xota.vctl 4.5g
+r2p r2p xint2.xota.vctl 11g
 e2n x2n r2n vcm xint2.xota.nr 1
-r2n r2n xint2.xota.vctl 4.5g
+r2n r2n xint2.xota.vctl 11g
 
 * common-mode test: equal currents into both outputs, with vctl free and then held (Blackman)
 icmp 0 x1p dc 0 ac 0
@@ -150,8 +162,10 @@ meas ac ugf_hz when loop_db=0 fall=1
 meas ac ugf_deg find loop_deg when loop_db=0 fall=1
 meas ac cm_ugf_hz when cm_loop_db=0 fall=1
 meas ac cm_ugf_deg find cm_loop_deg when cm_loop_db=0 fall=1
-let pm_deg = 180 + ugf_deg
-let cm_pm_deg = 180 + cm_ugf_deg
+* After extraction cph can land a whole turn away from the schematic's phase, so each margin is
+* taken within one turn, from -180 to 180 degrees
+let pm_deg = 180 + ugf_deg - 360*floor((ugf_deg + 360)/360)
+let cm_pm_deg = 180 + cm_ugf_deg - 360*floor((cm_ugf_deg + 360)/360)
 print pm_deg cm_pm_deg
 
 * hold with Cs2 off x1: the lightest load and the highest feedback factor
@@ -177,7 +191,8 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac hold_ugf_hz when loop_db=0 fall=1
 meas ac hold_ugf_deg find loop_deg when loop_db=0 fall=1
-let hold_pm_deg = 180 + hold_ugf_deg
-print hold_pm_deg
+let hold_pm_deg = 180 + hold_ugf_deg - 360*floor((hold_ugf_deg + 360)/360)
+let pm_min_deg = (ac4.pm_deg + hold_pm_deg - abs(ac4.pm_deg - hold_pm_deg))/2
+print hold_pm_deg pm_min_deg
 rusage time
 .endc

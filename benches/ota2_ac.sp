@@ -43,17 +43,17 @@ cx2p x2p vss 10f
 cx2n x2n vss 10f
 cvcm vcm vss 20f
 
-* Continuous equivalent of the SC CMFB. Each refresh capacitor (25 fF, five refreshes in 564.6 us)
-* acts as 4.5 Gohm in series with its stored vcm - nr between an output and vctl. With cm_a and
+* Continuous equivalent of the SC CMFB. Each refresh capacitor (25 fF, two refreshes in 564.6 us)
+* acts as 11 Gohm in series with its stored vcm - nr between an output and vctl. With cm_a and
 * cm_b held low this gives vctl its DC level and the outputs their SC load.
 e1p x1p r1p vcm xint1.xota.nr 1
-r1p r1p xint1.xota.vctl 4.5g
+r1p r1p xint1.xota.vctl 11g
 e1n x1n r1n vcm xint1.xota.nr 1
-r1n r1n xint1.xota.vctl 4.5g
+r1n r1n xint1.xota.vctl 11g
 e2p x2p r2p vcm xota.nr 1
-r2p r2p xota.vctl 4.5g
+r2p r2p xota.vctl 11g
 e2n x2n r2n vcm xota.nr 1
-r2n r2n xota.vctl 4.5g
+r2n r2n xota.vctl 11g
 
 * common-mode test: equal currents into both outputs, with vctl free and then held (Blackman)
 icmp 0 x2p dc 0 ac 0
@@ -102,8 +102,10 @@ meas ac ugf_hz when loop_db=0 fall=1
 meas ac ugf_deg find loop_deg when loop_db=0 fall=1
 meas ac cm_ugf_hz when cm_loop_db=0 fall=1
 meas ac cm_ugf_deg find cm_loop_deg when cm_loop_db=0 fall=1
-let pm_deg = 180 + ugf_deg
-let cm_pm_deg = 180 + cm_ugf_deg
+* After extraction cph can land a whole turn away from the schematic's phase, so each margin is
+* taken within one turn, from -180 to 180 degrees
+let pm_deg = 180 + ugf_deg - 360*floor((ugf_deg + 360)/360)
+let cm_pm_deg = 180 + cm_ugf_deg - 360*floor((cm_ugf_deg + 360)/360)
 print pm_deg cm_pm_deg
 
 * hold with Cs2 off sum2: the lightest load and the highest feedback factor
@@ -128,7 +130,7 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac hold_ugf_hz when loop_db=0 fall=1
 meas ac hold_ugf_deg find loop_deg when loop_db=0 fall=1
-let hold_pm_deg = 180 + hold_ugf_deg
+let hold_pm_deg = 180 + hold_ugf_deg - 360*floor((hold_ugf_deg + 360)/360)
 print hold_pm_deg
 rusage time
 .endc

@@ -25,8 +25,8 @@ vrst rst_src 0 pwl(0 0 {treset} 0 {treset + 2n} {vdd})
 .include benches/ctrl_cosim.inc
 
 xana vdd 0 pre0 pre1 pre2 pre3 emp0 emp1 emp2 emp3 bhi0 bhi1 bhi2 bhi3
-+ blo0 blo1 blo2 blo3 bcm0 bcm1 bcm2 bcm3 tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tsh
-+ rst1 rst2 smp2 int2 cmpclk cm_a cm_b bs saat_analog
++ blo0 blo1 blo2 blo3 bcm bcm bcm bcm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tsh
++ reset reset smp2 int2 cmpclk cm_a cm_b bs saat_analog
 
 .control
 save i(vdd)

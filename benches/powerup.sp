@@ -24,15 +24,15 @@ vrst rst_src 0 pwl(0 0 {treset} 0 {treset + 2n} {vdd})
 .include ctrl_cosim.inc
 
 xana vdd 0 pre0 pre1 pre2 pre3 emp0 emp1 emp2 emp3 bhi0 bhi1 bhi2 bhi3
-+ blo0 blo1 blo2 blo3 bcm0 bcm1 bcm2 bcm3 tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tsh
-+ rst1 rst2 smp2 int2 cmpclk cm_a cm_b bs saat_analog
++ blo0 blo1 blo2 blo3 bcm bcm bcm bcm tp0 tp1 tp2 tp3 tn0 tn1 tn2 tn3 tsh
++ reset reset smp2 int2 cmpclk cm_a cm_b bs saat_analog
 
 .control
-save v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(xana.vcm) v(rst1)
+save v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(xana.vcm) v(reset)
 tran 50n $&tstop 0 1u
 
 * the first integrator is released at the start of the first normal cycle
-meas tran t_release when v(rst1)=0.81 fall=last
+meas tran t_release when v(reset)=0.81 fall=last
 let tend = t_release - thalf
 let tcycle_before = tend - 37*thalf
 meas tran x1p_end find v(xana.x1p) at=$&tend

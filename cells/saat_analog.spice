@@ -14,6 +14,8 @@ cvcm vcm vss 20f
 cib1 ib1 vss 10f
 cib2 ib2 vss 10f
 cibvb ib_vb vss 10f
+cx1p x1p vss 10f
+cx1n x1n vss 10f
 cx2p x2p vss 10f
 cx2n x2n vss 10f
 cbs bs vss 5f

@@ -58,10 +58,10 @@ xmns2_9 fn vctl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1
 xmns2_10 fn vctl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sink unit
 
 * cascodes and top sources
-xmnc1 outp nk fp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; gm/ID 22, L=4 for gain
-xmnc2 outn nk fn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xmnc1
-xmpc1 outp nq sp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, L=0.5 is enough above the long top sources
-xmpc2 outn nq sn vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xmpc1
+xmnc1 outp nk fp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; gm/ID 22, 25 um2 of gate on the folding node, not 64, for the margin in hold
+xmnc2 outn nk fn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xmnc1
+xmpc1 outp nq sp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; deep weak inversion, the lower vsg leaves the top sources more headroom at slow
+xmpc2 outn nq sn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmpc1
 xmps1_1 sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, five make 125 nA
 xmps1_2 sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; source unit
 xmps1_3 sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; source unit
@@ -93,10 +93,11 @@ xmsb4 rno cm_b outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0
 xmsb5 rno cm_bb outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmsa2
 xmsb6 rnc cm_b vctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmsb3
 
-* Sensing and refresh capacitors. vctl has no DC path, so an operating point leaves it near
-* ground and both outputs at vdd, and four to six refreshes pass before the loop takes over.
-xccp outp vctl sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF, bottom plate on the output
-xccn outn vctl sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; matches xccp
-xcrp rpo rpc sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; 25 fF, half of xccp
-xcrn rno rnc sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; matches xcrp
+* Sensing and refresh capacitors, top plate first. vctl has no DC path, so an operating point
+* leaves it near ground and both outputs at vdd, and four to six refreshes pass before the loop
+* takes over.
+xccp vctl outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF, top plate on vctl, bottom plate on the output
+xccn vctl outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; matches xccp
+xcrp rpc rpo sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; 25 fF, half of xccp, bottom plate on rpo, driven by vcm or outp
+xcrn rnc rno sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 ; matches xcrp, bottom plate on rno
 .ends saat_ota

@@ -1,17 +1,17 @@
 * saat_sc2: second integrator capacitors and switches
 .subckt saat_sc2 vdd vss vcm x1p x1n sum2p sum2n x2p x2n smp2 int2 rst2
 
-* sampling, integrating and feed-forward capacitors
-xcs1 sap sbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; Cs2, 100 fF
-xcs2 san sbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xcs1
-xci1 x2n sum2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; one of two Cs2 units in Cint2
-xci2 x2n sum2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; second unit
-xci3 x2p sum2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xci1
-xci4 x2p sum2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xci2
-xcf1 x1p sum2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; one of two units in Cff
-xcf2 x1p sum2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; second unit
-xcf3 x1n sum2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xcf1
-xcf4 x1n sum2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xcf2
+* sampling, integrating and feed-forward capacitors, bottom plates on the driven side
+xcs1 sbp sap sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; Cs2, 100 fF, bottom plate on the x1 side
+xcs2 sbn san sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xcs1
+xci1 sum2p x2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; one of two Cs2 units in Cint2
+xci2 sum2p x2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; second unit
+xci3 sum2n x2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xci1
+xci4 sum2n x2p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xci2
+xcf1 sum2p x1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; one of two units in Cff
+xcf2 sum2p x1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; second unit
+xcf3 sum2n x1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xcf1
+xcf4 sum2n x1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 ; matches xcf2
 
 * clock complements
 xmia smp2b smp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum inverter

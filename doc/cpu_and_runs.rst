@@ -31,25 +31,28 @@ The planted fault reruns ota1_ac only, in 5 s.
 Recorded runs
 -------------
 
-These runs are too long or too special for CI and are make targets. Their results are recorded here,
-each from the schematic of commit aa1b713, run on 2026-12-21.
+These runs are too long or too special for CI and are make targets. Each was run on 2026-12-22 on
+the working tree of release 0.2, with saat_fe and saat_ota from their extracted layouts and the
+other blocks as schematics, unless it says otherwise.
 
 ΔVBE slope at 45 % clock duty (``make duty45``)
    ``signoff sim signoff/saat.toml fe_slope --corner tt --at duty=0.45`` read a slope error of
-   −0.29 %, against −0.43 % at 50 % duty. The S window falls once in each clock phase over the two
-   measured cycles.
+   −0.08 %, against −0.31 % at 50 % duty on the same extracted front-end. The S window falls once in
+   each clock phase over the two measured cycles.
 
 Switch leakage at the fast corner (``make leakage``)
    ``signoff sim signoff/saat.toml fe_leak --corner fast`` read at most 51 fA into an emitter node
    (an S unit), 35 fA into an L node and 47 fA into the shorted top plates, against a budget of
-   200 fA. With sum1+ and sum1− at 0 V the net leakage into them is 0. It grows by about 50 fA for
-   each millivolt between them, so the 100 fA budget holds while they stay within about 2 mV of each
-   other.
+   200 fA. With sum1+ and sum1− at 0 V the net leakage into them is 0. With the nodes 1 mV apart it
+   is −0.73 fA (release 0.1: −50 fA), and with both 20 mV above ground each node loses 11 fA.
 
 Power-up at the slow corner (``make powerup``)
    ``signoff sim signoff/saat.toml powerup --corner slow`` (ss, 1.62 V, 0 °C) starts the whole
    modulator from its operating point, where both OTAs are railed, and runs the synchronised reset
    and the eight-cycle start-up wait. At the release of the integrators (4.70 ms) the output common
-   mode of the first integrator sits 8.1 mV above vcm and that of the second 8.7 mV above, both
-   outputs are balanced, and the first integrator's common mode moved by −0.033 mV over the last
-   cycle of the wait. The CMFB has settled well before the first normal cycle.
+   mode of the first integrator sits 10.8 mV above vcm and that of the second 11.3 mV above, both
+   outputs are balanced, and the first integrator's common mode moved by −2.2 mV over the last
+   cycle of the wait. With two CMFB refreshes a cycle instead of five (release 0.1 moved −0.033 mV)
+   the common mode is still settling at the release, by a factor of about 0.44 a cycle, which puts
+   it within a microvolt ten cycles into the first normal conversion, which the controller does not
+   report.

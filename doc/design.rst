@@ -15,22 +15,32 @@ outside its own window. VB is a PNP on about 10 nA from ``saat_bias`` with a 2 p
 lasts one half-period (S) or 32 (L), and both kinds end on the same edge (h33), so the held voltages
 are VBE(t) and VBE(32t) and their difference is ΔVBE ≈ (kT/q)·ln 32.
 
-The bottom plates sample against ground, and the first integrator's summing nodes sum1± sit at
+The bottom plates sample against ground, and the first integrator's summing nodes sum1± sit near
 ground too. At the transfer (h34) the four top plates are shorted together and each bottom plate
-moves from ground to sum1+ or sum1−, so the integrator receives
-Cs·[(V_AP − V_AN) + (V_BP − V_BN)] and no common-mode charge. Closing the short draws channel
-charge from the top plates, which would lift the common mode of sum1± by a few millivolts at every
-transfer, because nothing regulates it between integrator resets. A dummy device on the short's
-centre, as large as the eight short devices together, gives that charge back just after the short
-has closed. A unit in state Z is emptied to ground
-and holds 0 V. Its empty switch stays closed until the top plates are shorted, so the switch's
-channel charge spreads over all four units and cancels between sum1+ and sum1−.
+moves from ground to sum1+ or sum1−, so the integrator receives Cs·[(V_AP − V_AN) + (V_BP − V_BN)].
+Ideally that is a purely differential charge, but the transfer switches, the top-plate short and the
+emptied unit also deliver some common-mode charge, and nothing regulates the common mode of sum1±
+between integrator resets. In int1_settle at the slow corner the summing nodes end three transfers
+27 mV below ground (about 9 fC into each node a transfer), and the recorded 120-cycle runs give the
+level where the common mode settles (see CPU time and recorded runs). Closing the short draws
+channel charge from the top plates, and a dummy device on the short's centre, as large as the eight
+short devices together, gives that charge back just after the short has closed. A unit in state Z
+is emptied to ground and holds 0 V. Its empty switch stays closed until the top plates are shorted,
+so the switch's channel charge spreads over all four units and cancels between sum1+ and sum1−.
 
 The switches on the emitters are thick-oxide or stacked with a held middle node, because 0.2 pA
-into an L node at the fast corner already costs 0.15 °C. The switches on sum1± are pairs of thin
-NMOS devices in series with both sides near 0 V, so they see almost no channel or junction voltage.
-Their middle node is grounded while bcm is high, because a window start drags the bottom plate
-about 0.5 V below ground for a nanosecond and would otherwise draw charge out of sum1±.
+into an L node at the fast corner already costs 0.15 °C. Each bottom plate reaches its summing node
+through a minimum thin NMOS switch (tp or tn) onto a transfer bus, one for sum1+ and one for sum1−,
+and each bus reaches its summing node through a single thick-oxide NMOS switch (w = 0.42 µm,
+l = 8 µm) that closes with tsh. Outside the transfer the buses are grounded, because a window start
+drags a bottom plate about 0.5 V below ground for a nanosecond and turns on its off switches, and
+that charge must come from ground. The summing node then sees only its bus switch and the
+integrator's reset switch, both thick oxide and 8 µm long, which leak about 0.7 fA per mV of node
+voltage at fast and 70 °C each. The stacked thin switches of release 0.1 leaked about 41 fA per mV a
+node, so the first OTA's offset, which splits the two nodes, and the common mode that they reach
+left a leakage offset that the calibration cannot follow over temperature. Both buses carry two
+units in every cycle and in both modes, so the bus switches' charge at turn-off is the same every
+cycle and part of the loop's own offset.
 
 ============  ==================  ======================  ==================
 mode          bs                  A pair (P, N)           B pair (P, N)
@@ -51,7 +61,14 @@ vcm (about 0.7 V). Its reset connects sum1± to ground and shorts x1+ to x1−, 
 holding vcm. The second integrator (``saat_int2``) samples x1 on Cs2 = 100 fF against vcm at h0,
 integrates it into Cint2 = 200 fF at h2, and carries a feed-forward capacitor Cff = Cint2 from x1, so
 its output is the second integrator's state plus x1. The StrongARM comparator ``saat_cmp`` reads it
-at h4, and an SR latch holds bs.
+at h4, and an SR latch holds bs. Every capacitor has its bottom plate, the one with the larger
+parasitic to the substrate, on the driven side: Cint1, Cint2 and Cff on the OTA outputs and x1, Cs2
+on the side that meets x1 and vcm, and the CMFB's capacitors on the outputs and on vcm.
+
+The CMFB refreshes twice a cycle, in hold (cm_a at h8 and h16, cm_b at h10 and h18). Each refresh
+moves the control voltage by a third of its error, so the start-up wait of eight cycles leaves about
+0.15 % of the power-up error, and the common mode needs no more. Release 0.1 refreshed five times a
+cycle, which cost loop64 about a third of its time points.
 
 Per cycle, with x1 and x2 in volts of differential output,
 
@@ -70,6 +87,133 @@ cycle and taking VBE(t) from a separate front-end run at the same supply and tem
 then count with the CoI weights, so a loop whose second integrator stopped working no longer decodes
 to the right μ (the decoder's unit tests have that case). The μ that loop64 compares with,
 2ΔVBE/VBE(t), comes from the same front-end run, fed by ``saat_bias``.
+
+Mismatch
+--------
+
+Four short benches run with the kit's mismatch models at 20 fixed seeds. Each takes a few seconds a
+seed, because the model will call them for every seed. Their figures are rows of the project's own
+in ``saat.toml``, with these limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - row
+     - limit
+     - corners
+   * - sum1_leak
+     - first OTA's offset, the summing-node split in hold
+     - ota1_offset
+     - ±55 mV
+     - tt, slow, fast
+   * - sum1_leak
+     - net leakage into sum1+ less sum1−
+     - sum1_leak
+     - ±100 fA
+     - fast
+   * - fe_units
+     - a unit's VBE(t) less the mean of the four
+     - unit_vbe
+     - ±2.6 mV
+     - tt
+   * - fe_units
+     - a unit's ΔVBE less the mean of the four
+     - unit_dvbe
+     - ±2.6 mV
+     - tt
+   * - fe_units
+     - a unit's Cs against the mean of the four
+     - unit_cs
+     - ±0.44 %
+     - tt
+   * - cmp
+     - comparator offset
+     - cmp_offset
+     - ±100 mV
+     - tt
+   * - cmp
+     - smallest input resolved, in decades (no mismatch)
+     - cmp_resolve
+     - 1 mV
+     - tt, slow, fast
+
+Every mismatch limit is on 3σ about the mean. They come from the budgets of the architecture, as
+follows.
+
+* The first OTA's offset Vos appears in a calibration as 2(μ_cal − ½) = 2·Vos/VBE(t), and the
+  controller rejects a calibration beyond 0.25, so a working loop needs Vos within ±0.125·VBE(t), which is
+  56 mV at 70 °C (VBE(t) = 445 mV at fast). The summing nodes' two thick switches leak about
+  1.4 fA per mV of split together, so the 0.1 pA leakage budget would allow 70 mV. The calibration
+  window binds, and the limit is 55 mV.
+* sum1_leak holds the architecture's budget of 0.1 pA net at fast and 70 °C. The bench closes a DC
+  loop around the first OTA that leaves the summing nodes split by the OTA's own offset, as in hold,
+  and sets their common mode to the level that the recorded 120-cycle runs reach.
+* The rotation gives every unit every role equally often within each group of four cycles, so a
+  unit's error cancels except for what the CoI weights leave, at most about one cycle at the largest
+  weight, 2/N. Two units of that cycle may both deviate, so a deviation e of a unit's held voltage
+  costs up to 2·(2/N)·e/VBE(t) in μ. Holding that to the budget line for saturation-current spread
+  and Cs mismatch (0.05 °C, 1.35·10⁻⁴ in μ) at VBE(t) = 445 mV allows e = 2.6 mV, for VBE(t) and ΔVBE
+  alike. A Cs error ε changes a unit's charge by ε·VBE(t), at most 0.61 V at 0 °C, so ε may reach
+  0.44 %.
+* A comparator error e, offset or an input too small to resolve, moves only the final state of the
+  second integrator, which the bit count leaves out, so it changes a reading by
+  4e/(VBE(t)·N(N−1)/2) in μ. Half of the quantisation line (0.025 °C) at VBE(t) = 445 mV and N = 177
+  allows e = 0.117 V, which the limits of 100 mV (offset) and 1 mV (resolution) share.
+
+fe_units runs an S and then an L window on all four units at once and reads each held voltage, then
+measures each unit's Cs in an AC run that drives its bottom plate through the transfer switches while
+the precharge switch holds its emitter, less a run with no unit connected. cmp bisects the input where
+the decision turns, with each decision preceded by one the other way, and then tries steps of 10 mV
+down to 100 µV on both sides of it. It reads bs 100 ns after the clock edge, which is stricter than
+the controller's read two half-periods later, and it steps at 0.1 ns at most, because coarser steps
+gave wrong decisions on sub-millivolt inputs (the failure note on small comparator inputs).
+
+Layout
+------
+
+Each drawn cell is one gdstk script in ``layout/``, which draws its transistors and MIM capacitors
+with the small device module ``layout/devices.py`` and places the kit's PNP and standard cells by
+reference from the kit's GDS. ``saat_core`` places ``saat_fe``, ``saat_sc1`` and ``saat_ota`` side by
+side at y = 0, so that their outlines touch. The nets that cross a seam do so as horizontal met2
+stubs that run 2 µm into each cell from its edge, so the two cells' stubs meet end to end.
+
+=========  =================  ==========================================
+net        y (µm)             seams
+=========  =================  ==========================================
+vss        0.50 to 1.50       fe | sc1 and sc1 | ota
+vdd        2.50 to 3.50       fe | sc1 and sc1 | ota
+vcm        4.75 to 5.25       fe | sc1 and sc1 | ota
+sum1p      6.75 to 7.25       fe | sc1 and sc1 | ota (the OTA's inn)
+sum1n      8.75 to 9.25       fe | sc1 and sc1 | ota (the OTA's inp)
+x1p        10.75 to 11.25     sc1 | ota (the OTA's outp)
+x1n        12.75 to 13.25     sc1 | ota (the OTA's outn)
+=========  =================  ==========================================
+
+Within 1 µm of a seam a cell has nothing but these stubs, and wells, implants and capm keep 1.5 µm
+away. Every other port is a met2 stub that ends on the cell's top edge, where the core labels it again.
+
+``saat_fe`` (270.7 by 35.7 µm) is one unit cell drawn once and placed four times at a 38.5 µm pitch.
+A unit has its switches in a lower row on the substrate, the kit logic, the thin PMOS devices, the
+thick precharge switch and the PNP in an upper row, two channels of met1 tracks with met2 drops
+between the rows, and its Cs above both. A reservoir unit of the VB capacitor sits at the same
+pitch on each side of the four units, so every unit has the same neighbours, and the other two
+reservoir units sit at the ends. The shared logic and the tsh delay are on the left, and the
+transfer buses with their thick switches and holds are on the right, beside the seam, drawn
+mirror-symmetric for sum1+ and sum1−. The quiet nodes (the buses, the summing nodes, the short's
+centre, VB, vcm, each emitter and each base) run between vss or vdd tracks, because a switched line
+beside them moved the slope by 1.7 % and the emptied unit's charge by 52 mV in the first drawings
+(the failure notes on base coupling and transfer coupling). The local logic is kit cells
+(``inv_1``, ``nor2_1``, ``nor3_1``, ``nor4_1``, ``nand2_1``) between tap cells, and the VB
+reservoir is four 15.74 µm units in parallel.
+
+``saat_ota`` (123.6 by 89.0 µm) is drawn in rows from the bottom: the input pair as ABBAABBA with a
+dummy at each end, then the cascodes, switches and n bias diode, three rows of sink units with
+dummies, the p cascodes, inverters, p switches and p bias diode, and three rows of p mirror units
+with dummies. Identical units are one cell each, placed by reference, and the four CMFB capacitors
+sit below the first row. On the extracted OTA the integrate loop crosses unity at 182 kHz at typical
+(199 kHz on the schematic).
 
 Controller
 ----------

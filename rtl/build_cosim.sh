@@ -1,11 +1,15 @@
 #!/bin/sh
-# Verilator build of saat_ctrl for ngspice d_cosim, run from the project root
+# Verilator build of saat_ctrl for ngspice d_cosim, run from the project root.
+# An argument sets the conversion length in cycles, for the recorded runs, and names the library after it.
 set -eu
+
+cycles=${1:-}
+name=saat_ctrl_cosim${cycles:+_$cycles}
 
 root=$(pwd)
 out="$root/build/ctrl"
 shim=$(dirname "$(command -v ngspice)")/../share/ngspice/scripts/src
-rm -rf "$out/_obj_dir" "$out/src" "$out/.so" "$out/saat_ctrl_cosim.so"
+rm -rf "$out/_obj_dir" "$out/src" "$out/.so" "$out/$name.so"
 mkdir -p "$out/src"
 cd "$out"
 
@@ -15,9 +19,9 @@ cp -r "$shim/ngspice" "$shim/verilator_main.cpp" src/
 sed 's/(1 << /(1ULL << /g' "$shim/verilator_shim.cpp" > src/verilator_shim.cpp
 grep -q '1ULL << i' src/verilator_shim.cpp
 
-ngspice -- vlnggen --top-module saat_ctrl_cosim \
+ngspice -- vlnggen --top-module saat_ctrl_cosim ${cycles:+-GCONVERSION_CYCLES=$cycles} \
   "$root/rtl/saat_ctrl.sv" "$root/rtl/saat_ctrl_cosim.sv"
 
 # vlnggen names the library after a .v source and leaves it as ".so" for SystemVerilog
 test -f .so
-mv .so saat_ctrl_cosim.so
+mv .so $name.so

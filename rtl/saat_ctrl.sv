@@ -245,8 +245,8 @@ module saat_ctrl #(
     next.smp2 = h == 6'd0;
     next.int2 = h == 6'd2;
     next.cmpclk = h == 6'd4;
-    next.cm_a = h >= 6'd8 && h <= 6'd24 && h[1:0] == 2'd0;
-    next.cm_b = h >= 6'd10 && h <= 6'd26 && h[1:0] == 2'd2;
+    next.cm_a = h == 6'd8 || h == 6'd16;
+    next.cm_b = h == 6'd10 || h == 6'd18;
     next.rst_n = !(next.stage == WAIT || ((h == 6'd35 || h == 6'd36) && next.count == last_count));
     next.mode = calibration;
     next.run = next.stage != WAIT;

@@ -1,10 +1,12 @@
 // saat_ctrl with one input and one output vector, for ngspice d_cosim
-module saat_ctrl_cosim (
+module saat_ctrl_cosim #(
+  parameter int CONVERSION_CYCLES = 177
+) (
   input  logic [10:0] din,
   output logic [55:0] dout
 );
 
-  saat_ctrl controller (
+  saat_ctrl #(.CONVERSION_CYCLES(CONVERSION_CYCLES)) controller (
     .clk(din[0]),
     .rst_n(din[1]),
     .bs(din[2]),
@@ -30,5 +32,13 @@ module saat_ctrl_cosim (
     .run(dout[39]),
     .temp(dout[55:40])
   );
+
+  // progress for long runs, one line every eight cycles
+  int cycles = 0;
+
+  always @(posedge dout[28]) begin
+    cycles <= cycles + 1;
+    if (cycles % 8 == 7) $display("progress: %0d cycles", cycles + 1);
+  end
 
 endmodule

@@ -13,7 +13,9 @@ def start(deck, folder, name):
     """Copy benches/<deck> into the run folder and start ngspice on it there."""
     shutil.copy(ROOT / "benches" / deck, folder / deck)
     log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    # line-buffered, so that progress lines reach the log while the run goes on
+    command = ["stdbuf", "-oL", "ngspice", "-b", deck]
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
 def finish(process, log, name, folder):

@@ -63,9 +63,10 @@ def main():
     print(f"units: ib diode {units(REFERENCE)}, tail {units(tail)}, top source {units(branch)} a side, "
           f"sink {units(sink)} a side, bias branches {units(bias)} each")
 
-    # cascodes in weak inversion, biased by long diodes at a much higher density
-    ncascode = (16.0, 4.0)
-    pcascode = (10.0, 0.5)
+    # Cascodes in weak inversion, biased by long diodes at a much higher density. The n cascode's
+    # gate area loads the folding nodes, so it stays short enough for 60 degrees in hold.
+    ncascode = (10.0, 2.5)
+    pcascode = (20.0, 0.5)
     ndiode = (MIN_WIDTH, 20.0)
     pdiode = (MIN_WIDTH, 20.0)
     nratio = (bias / (ndiode[0] / ndiode[1])) / (branch / (ncascode[0] / ncascode[1]))

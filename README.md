@@ -24,10 +24,12 @@ the loop offset at power-up and returns °C after a one-point trim. It runs from
 Each front-end unit is a 490 fF MIM capacitor whose top plate is the emitter of a diode-connected
 `pnp_05v5`. The capacitor is precharged to VDD and discharged through the junction for one
 half-period (S) or 32 (L), and the held voltages give VBE(t) and ΔVBE = (kT/q)·ln 32. The bottom
-plates sample against ground, and the first integrator's summing nodes sit at ground too, so a
-transfer moves only differential charge. The loop is a CIFF cascade of two integrators with
-coefficients 0.5 and 0.5 and a feed-forward capacitor, and a cycle takes 37 half-periods (564.6 µs).
-`doc/` explains the design, its review and the failures met on the way.
+plates sample against ground and reach the first integrator's summing nodes, which sit near ground,
+through one thick-oxide switch a node, so the summing-node leakage barely follows the nodes'
+voltages. The loop is a CIFF cascade of two integrators with coefficients 0.5 and 0.5 and a
+feed-forward capacitor, and a cycle takes 37 half-periods (564.6 µs). The front-end, the first OTA
+and the integrator capacitors are drawn and assembled into `saat_core`, whose extracted netlist the
+benches simulate. `doc/` explains the design, its review and the failures met on the way.
 
 ## Results
 
@@ -64,30 +66,38 @@ Rows that are not met yet, and parts that are not built yet, stand in `signoff/p
 
 The project needs the machine's EDA tools: `signoff` (the sign-off command; only a last line of
 `SIGNOFF PASS` is signed off), ngspice 45 with XSPICE, Verilator, Icarus Verilog and Yosys with
-`read_slang`, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. The Python packages (numpy and pytest) are
-installed by `make` into `build/venv`.
+`read_slang`, Magic, netgen and KLayout, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. The Python
+packages (numpy, pytest and gdstk) are installed by `make` into `build/venv`.
 
 ```
 make sim     # builds everything, then runs one whole-modulator conversion at typical and prints μ
 make test    # builds everything, runs the unit tests and signoff run on every configuration
 ```
 
-`make sim` prints the decoded μ (`mu_loop`), the front-end's own μ at the same supply and temperature
-(`mu_front`) and their difference (`mu_err`). `make test` ends with the list of open items.
+`make sim` takes about 25 minutes of one core for the conversion (the start-up wait and 64 normal
+cycles of the whole modulator in transistors, with the drawn core extracted) and prints a progress
+line every eight cycles. It ends with the decoded μ (`mu_loop`), the front-end's own μ at the same
+supply and temperature (`mu_front`) and their difference (`mu_err`), and it succeeds when signoff
+finds the row loop_typ met. The row model_agree, on the same run, waits for the model, so the target
+reads loop_typ alone. `make test` takes about 40 minutes on 8 cores and ends with the list of open
+items.
 
-Runs that are too long for CI are make targets whose results are recorded in
-the note "CPU time and recorded runs" in `doc/`: `make duty45` (ΔVBE slope at 45 % clock duty), `make leakage` (switch
-leakage at the fast corner) and `make powerup` (power-up at the slow corner).
+Runs that are too long for CI are make targets whose results are recorded in the note "CPU time and
+recorded runs" in `doc/`: `make duty45` (ΔVBE slope at 45 % clock duty), `make leakage` (switch
+leakage at the fast corner), `make powerup` (power-up at the slow corner), `make sum1-cm` (the
+summing nodes after 120-cycle conversions at fast) and `make crossings` (each block's shortest bench
+at the crossings of the supply, temperature and process ranges).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the connection-only levels |
+| `layout/` | one gdstk script per drawn cell, the core's assembly, the shared device module and the plot script |
 | `benches/` | ngspice testbenches |
 | `rtl/` | the controller and its build scripts (d_cosim library, kit-cell netlist) |
 | `saat/` | measurements and bench scripts in Python |
 | `sizing/` | gm/ID tables swept by ngspice and the sizing scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations, the locked limits, the open items and the crossing corners |
 | `tests/` | unit tests, the controller's testbench and the planted faults |
-| `doc/` | design notes, the design review, failures, CPU times |
+| `doc/` | design notes, the design review, failures, CPU times, layout plots |
