@@ -30,14 +30,14 @@ xana vdd 0 pre0 pre1 pre2 pre3 emp0 emp1 emp2 emp3 bhi0 bhi1 bhi2 bhi3
 save v(xana.xcore.sum1p) v(xana.xcore.sum1n) v(reset) v(mode)
 tran 50n $&tstop 0 1u
 
-* each conversion ends where the integrators go back into reset, after its last transfer
+* each conversion ends where the integrators go back into reset, as its last transfer half-period ends
 let sum1_cm = (v(xana.xcore.sum1p) + v(xana.xcore.sum1n))/2
 let sum1_split = v(xana.xcore.sum1p) - v(xana.xcore.sum1n)
 meas tran t_release when v(reset)=0.99 fall=1
 meas tran t_normal_end when v(reset)=0.99 rise=1 td=$&t_release
 meas tran t_cal_end when v(reset)=0.99 rise=2 td=$&t_release
-let t_normal = t_normal_end - thalf
-let t_cal = t_cal_end - thalf
+let t_normal = t_normal_end - 100n
+let t_cal = t_cal_end - 100n
 meas tran normal_mode find v(mode) at=$&t_normal
 meas tran cal_mode find v(mode) at=$&t_cal
 meas tran normal_cm find sum1_cm at=$&t_normal

@@ -5,8 +5,10 @@
 * Junction gmin would add picoamperes to every node, far above what is measured.
 .option gmin=1e-15
 
-* Summing-node common mode in hold, from the recorded 120-cycle runs at fast (sum1_cm).
-.param sum_cm = 0
+* Summing-node common mode in hold, from the recorded 120-cycle normal conversion at fast
+* (sum1_cm on the extracted core). Below ground the switches' junctions start to conduct, and at
+* -50 mV the net leakage passes the budget, so the bench keeps the level that the loop reaches.
+.param sum_cm = 0.088
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -215,6 +215,19 @@ with dummies. Identical units are one cell each, placed by reference, and the fo
 sit below the first row. On the extracted OTA the integrate loop crosses unity at 182 kHz at typical
 (199 kHz on the schematic).
 
+``saat_sc1`` (44.0 by 58.6 µm) holds the four Cint1 units, identical and placed by reference in a
+2 by 2 common centroid, with the sum1+ units on one diagonal and the sum1− units on the other, and
+mirror-symmetric wiring. The reset switches sit under the array, the sum1+ switch on the left, the
+sum1− switch mirrored on the right and the output short on the centre line, where rst1 comes down,
+because an rst1 wire that crossed the summing nodes stepped x1 by 0.69 mV at the reset's release
+(the failure note on reset coupling). The seam nets cross it as full-width met2 rails.
+
+``saat_core`` (438.3 by 89.0 µm) adds only its outline and labels on patches over the children's
+labelled stubs, with the core's port names and, for the benches' probes, sum1p and sum1n. The
+children's own cells are renamed apart, since the front-end and the OTA draw cells of the same name.
+Extraction puts about 44 fF of wiring in parallel with each Cint1 and, because the seam order puts
+sum1− beside x1+, 2.3 fF from sum1− to x1+ against 0.5 fF from sum1+ to x1−.
+
 Controller
 ----------
 
@@ -240,3 +253,7 @@ Departures from the plan
 * loop64 decodes with the CoI weights and the second integrator's residue instead of the mean steps
   of its own run, which cancel the bitstream.
 * ``ib_ota2`` is 45 nA rather than 100 nA, so the second OTA keeps within its 0.3 µA budget.
+* The front-end's local logic is kit standard cells, placed in the layout by reference.
+* Each summing node is reached through one thick-oxide switch from a transfer bus, not through a
+  switch of each unit.
+* The CMFB refreshes twice a cycle instead of five times.
