@@ -57,6 +57,16 @@ Power-up at the slow corner (``make powerup``)
    it within a microvolt ten cycles into the first normal conversion, which the controller does not
    report.
 
+Summing nodes after 120-cycle conversions at fast (``make sum1-cm``)
+   ``signoff sim signoff/saat.toml sum1_cm --corner fast`` runs the whole modulator, with the core
+   extracted and the controller built for 120-cycle conversions, through the start-up wait, a
+   normal conversion and a calibration conversion (248 cycles, about 80 minutes). It read the
+   summing nodes' common mode at the end of each: 88.3 mV above ground after the normal conversion
+   and 70.1 mV after the calibration. That run read the nodes just as the last transfer began, so
+   its split between sum1+ and sum1− (−26 mV and −5 mV) caught the transfer's first nanosecond and
+   is not used. The bench now reads them at the end of the transfer half-period.
+   sum1_leak holds the common mode at the normal conversion's 88 mV.
+
 Corner crossings (``make crossings``)
    ``signoff sim signoff/crossings/saat.toml fe_slope ota1_ac ota2_ac int1_settle bias_start cmp
    --corner C --samples 0`` ran each block's shortest bench at four corners that the specification's

@@ -20,9 +20,12 @@ ground too. At the transfer (h34) the four top plates are shorted together and e
 moves from ground to sum1+ or sum1−, so the integrator receives Cs·[(V_AP − V_AN) + (V_BP − V_BN)].
 Ideally that is a purely differential charge, but the transfer switches, the top-plate short and the
 emptied unit also deliver some common-mode charge, and nothing regulates the common mode of sum1±
-between integrator resets. In int1_settle at the slow corner the summing nodes end three transfers
-27 mV below ground (about 9 fC into each node a transfer), and the recorded 120-cycle runs give the
-level where the common mode settles (see CPU time and recorded runs). Closing the short draws
+between integrator resets. On the extracted core, int1_settle's summing nodes end three transfers
+26 to 50 mV above ground (about 10 to 15 fC into each node a transfer), and in the recorded
+120-cycle runs at fast they hold about 88 mV above ground after a normal conversion and 70 mV after
+a calibration (see CPU time and recorded runs). Below ground the summing-side junctions begin to
+conduct: at −50 mV and fast the net leakage with mismatch passes its budget, while at +88 mV it is
+5 fA, so the level that the loop reaches is the one that the leakage row holds. Closing the short draws
 channel charge from the top plates, and a dummy device on the short's centre, as large as the eight
 short devices together, gives that charge back just after the short has closed. A unit in state Z
 is emptied to ground and holds 0 V. Its empty switch stays closed until the top plates are shorted,

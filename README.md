@@ -33,34 +33,42 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is drawn yet), simulated
-by `signoff` at the corners of the specification: tt (1.8 V, 35 °C), slow (ss, 1.62 V, 0 °C) and
-fast (ff, 1.98 V, 70 °C).
+Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
+a clean clone of commit 085b175 (2026-12-22), at the corners of the specification: tt (1.8 V,
+35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
+worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
+bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
+layouts and the rest (bias, second integrator's capacitors, comparator) from their schematics.
 
-The table is the `signoff run signoff/saat.toml` inside `.ci/run` on a clean clone of commit
-aa1b713 (2026-12-21). Each figure is the worst over the three corners unless a corner is named, and
-comes from the schematic (transistors, with estimated wire loads).
+| row | limit | worst figure | where | from | configuration |
+|---|---|---|---|---|---|
+| ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.52 % | slow | extracted | saat |
+| ΔVBE slope, the front-end alone | ±3 % | −0.50 % | slow | extracted | saat_fe |
+| first integrator settling in a half-period | 25 µV | 23.6 µV | slow | extracted | saat |
+| first integrator settling, the core alone | 25 µV | 19.4 µV | slow | extracted | saat_core |
+| shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | 0.012 °C | tt | extracted | saat |
+| OTA1 DC gain, full load | ≥ 65 dB | 73.5 dB | slow | extracted | saat |
+| OTA1 phase margin, integrate / smaller of integrate and hold | ≥ 60° | 96.0° / 77.3° | fast | extracted | saat |
+| OTA1 CMFB loop phase margin | ≥ 45° | 90.1° | fast | extracted | saat |
+| OTA2 DC gain, full load | ≥ 65 dB | 70.4 dB | slow | extracted | saat |
+| OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 81.2° / 78.4° | fast / slow | extracted | saat |
+| bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C | schematic | saat |
+| power at 1.8 V, 35 °C, logic included | ≤ 4 µW | 2.22 µW | tt | extracted | saat |
+| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.00120 | tt | extracted | saat |
+| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.00187 | fast | extracted | saat |
+| first OTA offset, 3σ of 20 seeds | ±55 mV | −12.4 mV | tt | extracted | saat |
+| net summing-node leakage, 3σ of 20 seeds | ±100 fA | 5.3 fA | fast | extracted | saat |
+| unit VBE(t), ΔVBE and Cs less the mean of four, 3σ of 20 seeds | ±2.6 mV, ±2.6 mV, ±0.44 % | −1.23 mV, −0.24 mV, −0.062 % | tt | extracted | saat |
+| comparator offset, 3σ of 20 seeds | ±100 mV | 26.6 mV | tt | schematic | saat |
+| smallest comparator input resolved | ≤ 1 mV | 100 µV | every corner | schematic | saat |
 
-| row | limit | worst figure | where |
-|---|---|---|---|
-| ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.65 % | slow |
-| first integrator settling in a half-period | 25 µV | 0.4 µV | fast |
-| shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | −0.022 °C | slow |
-| OTA1 DC gain, full load | ≥ 65 dB | 72.0 dB | slow |
-| OTA1 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 87.6° / 86.6° | fast |
-| OTA2 DC gain, full load | ≥ 65 dB | 67.0 dB | slow |
-| OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 76.6° / 69.8° | fast / tt |
-| bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C |
-| power at 1.8 V, 35 °C, logic included | ≤ 4 µW | 2.32 µW (analog 2.14, controller 0.18) | tt |
-| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.000024 | tt |
-| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.000067 | fast |
-
-In the same run the whole modulator decoded μ = 0.36295 at tt (front-end 0.36297), 0.27967 at slow
-(0.27971) and 0.48237 at fast (0.48243). The rows of the model, the calibration, the trim and the
-controller's flow are not measured yet, since those parts are not built.
-
-Rows that are not met yet, and parts that are not built yet, stand in `signoff/pending`, which
-`make test` prints.
+The drawn cells are clean in DRC (KLayout and Magic) and LVS, and their own configurations end in
+SIGNOFF PASS. The planted faults (a crossed OTA input pair, and the core's cells drawn 0.1 µm apart)
+are caught. saat.toml ends in SIGNOFF OPEN, because the rows of the model, the calibration, the trim
+and the controller's flow wait for parts that are not built yet (`signoff/pending`). Two figures sit
+close to their limits: the settling at slow with the second integrator's extracted OTA as its load
+(23.6 µV), and the whole loop's μ at fast (−0.00187), whose shortfall on the extracted core is
+described in the failure note "Whole-loop μ below the front-end's on the extracted core".
 
 ## Getting started
 
