@@ -74,20 +74,20 @@ Corner crossings (``make crossings``)
    runs used the bench's earlier step limits (2 and 1 µs) and were run again at 0.5 and 0.25 µs; the
    table gives the rerun.
 
-   ===============  ==========  =========  ==========  ===========
-   row              slow_hv     fast_lv    slow_lowrc  fast_highrc
-   ===============  ==========  =========  ==========  ===========
-   dvbe_slope (%)   −0.60       −0.12      −0.02       −0.59
-   int1_settle (µV) 4.76        0.70       0.95        4.3
-   ota1_gain (dB)   74.1        73.4       74.4        74.0
-   ota1_pm_min (°)  78.8        77.7       76.7        79.8
-   ota1_cm_pm (°)   90.7        90.0       90.6        90.7
-   ota2_gain (dB)   71.1        73.2       71.5        72.5
-   ota2_pm (°)      82.9        81.5       83.2        82.3
-   ota2_cm_pm (°)   78.0        79.0       79.6        77.9
-   bias_start       1.00        1.00       1.00        1.00
-   cmp_resolve (µV) 100         100        100         100
-   ===============  ==========  =========  ==========  ===========
+   =================  ==========  =========  ==========  ===========
+   row                slow_hv     fast_lv    slow_lowrc  fast_highrc
+   =================  ==========  =========  ==========  ===========
+   dvbe_slope (%)     −0.60       −0.12      −0.02       −0.59
+   int1_settle (µV)   4.76        0.70       0.95        4.3
+   ota1_gain (dB)     74.1        73.4       74.4        74.0
+   ota1_pm_min (°)    78.8        77.7       76.7        79.8
+   ota1_cm_pm (°)     90.7        90.0       90.6        90.7
+   ota2_gain (dB)     71.1        73.2       71.5        72.5
+   ota2_pm (°)        82.9        81.5       83.2        82.3
+   ota2_cm_pm (°)     78.0        79.0       79.6        77.9
+   bias_start         1.00        1.00       1.00        1.00
+   cmp_resolve (µV)   100         100        100         100
+   =================  ==========  =========  ==========  ===========
 
    slow_hv is ss at 1.98 V and 0 °C, fast_lv ff at 1.62 V and 70 °C, slow_lowrc ss at 1.62 V and 0 °C
    with low resistors and capacitors, and fast_highrc ff at 1.98 V and 70 °C with high ones. bias_start
