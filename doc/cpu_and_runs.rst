@@ -4,29 +4,39 @@ CPU time and recorded runs
 CPU time of the benches
 -----------------------
 
-Each ngspice run uses one thread, so its wall time is its CPU time. The table gives the wall time of
-every run in the ``signoff run`` inside ``.ci/run`` on a clean clone of commit aa1b713 (2026-12-21),
-with all runs sharing 8 cores. loop64 and power run two decks side by side, and the CPU time that
-they print (cpu_s) is given in brackets. The whole spec check took 1,950 s (33 minutes), and the
-build before it about two minutes.
+The table gives each run of the ``signoff run`` inside ``.ci/run`` on a clean clone of commit
+085b175 (2026-12-22), with the four configurations side by side on 8 cores and a recorded run of
+sum1_cm on one more core. For loop64 and power it is the CPU time that they print (cpu_s, their
+two decks together). For the decks it is the wall time of the run, which is longer than its CPU time
+while the cores are shared, so the column totals are upper bounds. The whole of ``.ci/run`` took
+31 minutes 52 s of wall time and 141 CPU-minutes (user and system time of its process tree, from
+``/usr/bin/time``), the build and unit tests about 7 minutes of it.
 
-=============  ==============  ==============  ==============  ====================================
-bench          tt (s)          slow (s)        fast (s)        note
-=============  ==============  ==============  ==============  ====================================
-fe_slope       28              28              33              0 and 70 °C in one run
-fe_pss         30              30              40              four supply and temperature points
-ota1_ac        1               5               3
-ota2_ac        1               1               2
-int1_settle    135             127             136             two transients at reltol 1e-5
-bias_start     1               1               1               per temperature, 0 and 70 °C
-power          515 (596)       not run         not run         analog and controller decks
-loop64         1,859 (1,862)   1,817 (1,823)   1,915 (1,921)   loop deck and front-end deck
-=============  ==============  ==============  ==============  ====================================
+This misses the plan's budget for the release, 120 CPU-minutes, and loop64 takes 25.5 to 25.7
+CPU-minutes a corner against 25. In runs outside CI on the same circuit, with fewer runs beside it,
+loop64 took 24.0 to 26.0 CPU-minutes a corner. int1_settle runs twice a corner, in saat.toml and in
+saat_core.toml, at the halved step limits that the extracted core needs.
 
-loop64 dominates. It simulates 72 cycles (40.8 ms) of about 680 devices, of which 216 are the kit
-buffers that drive the controller's outputs, and takes about 4,000 time points per cycle at about
-7 ms each. A scratch profile of one cycle spent two thirds of its time loading device equations.
-The planted fault reruns ota1_ac only, in 5 s.
+=============  ===========  ==========  ==========  ================  ==========================
+configuration  bench        tt (s)      slow (s)    fast (s)          note
+=============  ===========  ==========  ==========  ================  ==========================
+saat           loop64       1,532       1,544       1,538             cpu_s, loop and front-end
+saat           power        841         not run     not run           cpu_s, analog and controller
+saat           int1_settle  531         502         522               two transients
+saat           fe_slope     149         179         109               0 and 70 °C in one run
+saat           fe_pss       105         119         108
+saat           cmp          11          11          9                 211 s for 20 seeds at tt
+saat           fe_units     not run     not run     not run           130 s for 20 seeds at tt
+saat           sum1_leak    not run     not run     not run           35 s (tt), 25 s (fast), 20 seeds
+saat           ota1_ac      4           10          6
+saat           ota2_ac      3           8           5
+saat           bias_start   1           1           1                 per temperature
+saat_core      int1_settle  500         516         503               with DRC, LVS, pex: 31 s
+saat_fe        fe_slope     168         181         153               with DRC, LVS, pex: 24 s
+saat_ota       ota1_ac      12          19          8                 with DRC, LVS, pex: 17 s
+=============  ===========  ==========  ==========  ================  ==========================
+
+The planted faults reran ota1_ac at three corners (10 s) and LVS of the core (3 s).
 
 Recorded runs
 -------------

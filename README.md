@@ -34,7 +34,7 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
-a clean clone of commit 085b175 (2026-12-22), at the corners of the specification: tt (1.8 V,
+a clean clone of commit 085b175 (2026-12-22), which took 32 minutes and 141 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
 35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
 worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
 bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
@@ -50,6 +50,7 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 | OTA1 DC gain, full load | ≥ 65 dB | 73.5 dB | slow | extracted | saat |
 | OTA1 phase margin, integrate / smaller of integrate and hold | ≥ 60° | 96.0° / 77.3° | fast | extracted | saat |
 | OTA1 CMFB loop phase margin | ≥ 45° | 90.1° | fast | extracted | saat |
+| OTA gain / phase margin / smaller margin, the OTA alone in the first integrator | ≥ 65 dB / ≥ 60° / ≥ 60° | 73.5 dB / 96.6° / 74.0° | slow / fast / fast | extracted | saat_ota |
 | OTA2 DC gain, full load | ≥ 65 dB | 70.4 dB | slow | extracted | saat |
 | OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 81.2° / 78.4° | fast / slow | extracted | saat |
 | bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C | schematic | saat |
