@@ -70,12 +70,14 @@ Power-up at the slow corner (``make powerup``)
 Summing nodes after 120-cycle conversions at fast (``make sum1-cm``)
    ``signoff sim signoff/saat.toml sum1_cm --corner fast`` runs the whole modulator, with the core
    extracted and the controller built for 120-cycle conversions, through the start-up wait, a
-   normal conversion and a calibration conversion (248 cycles, about 80 minutes). It read the
-   summing nodes' common mode at the end of each: 88.3 mV above ground after the normal conversion
-   and 70.1 mV after the calibration. That run read the nodes just as the last transfer began, so
-   its split between sum1+ and sum1− (−26 mV and −5 mV) caught the transfer's first nanosecond and
-   is not used. The bench now reads them at the end of the transfer half-period.
-   sum1_leak holds the common mode at the normal conversion's 88 mV.
+   normal conversion and a calibration conversion (248 cycles, about 80 minutes). A first run read
+   the summing nodes just as the last transfer began: common mode 88.3 mV above ground after the
+   normal conversion and 70.1 mV after the calibration, and a split between sum1+ and sum1− (−26 mV
+   and −5 mV) that caught the transfer's first nanosecond. The bench now reads them at the end of the
+   transfer half-period, and its second run read a common mode of 78.7 mV (normal) and 67.0 mV
+   (calibration), with the nodes 0.003 and 0.008 mV apart (no mismatch in this run). sum1_leak holds
+   the common mode at the first run's 88 mV, where the net leakage is 5.3 fA at 3σ; at +50 mV it
+   read 5.6 fA.
 
 Corner crossings (``make crossings``)
    ``signoff sim signoff/crossings/saat.toml fe_slope ota1_ac ota2_ac int1_settle bias_start cmp
