@@ -8,9 +8,9 @@ export PIP_NO_CACHE_DIR := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/size_*.py)
 
-.PHONY: all venv gmid sizes ctrl synth gds plots sim test pytest signoff pending duty45 leakage powerup sum1-cm crossings cputime clean
+.PHONY: all venv gmid sizes ctrl synth model linear gds plots datasheet sim test pytest signoff pending duty45 leakage powerup sum1-cm crossings cputime clean
 
-all: venv gmid sizes ctrl synth gds
+all: venv gmid sizes ctrl synth model gds
 
 # Python environment
 venv: $(VENV)/ready
@@ -37,13 +37,34 @@ sizes: gmid
 # controller for d_cosim, and as kit cells
 ctrl: $(BUILD)/ctrl/saat_ctrl_cosim.so
 
-$(BUILD)/ctrl/saat_ctrl_cosim.so: rtl/saat_ctrl.sv rtl/saat_ctrl_cosim.sv rtl/build_cosim.sh
+$(BUILD)/ctrl/saat_ctrl_cosim.so: rtl/saat_ctrl.sv rtl/saat_linear.svh rtl/saat_ctrl_cosim.sv rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
+
+# the real-number model around the controller, one Verilator binary that runs scripts of steps
+model: $(BUILD)/model/model_tb
+
+$(BUILD)/model/model_tb: rtl/saat_ctrl.sv $(wildcard rtl/*.svh) model/saat_model.sv model/model_tb.sv
+	@mkdir -p $(BUILD)/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module model_tb -Irtl \
+	  rtl/saat_ctrl.sv model/saat_model.sv model/model_tb.sv --Mdir $(BUILD)/model/obj -o ../model_tb
+
+# the controller's bench around the model; the ctrl_bench command remakes it when a source has changed
+ctrl-bench: $(BUILD)/ctrl_bench/ctrl_bench
+
+$(BUILD)/ctrl_bench/ctrl_bench: rtl/saat_ctrl.sv $(wildcard rtl/*.svh) model/saat_model.sv tests/ctrl/ctrl_bench.sv
+	@mkdir -p $(BUILD)/ctrl_bench
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module ctrl_bench -Irtl \
+	  rtl/saat_ctrl.sv model/saat_model.sv tests/ctrl/ctrl_bench.sv --Mdir $(BUILD)/ctrl_bench/obj -o ../ctrl_bench
 
 synth: $(BUILD)/ctrl/saat_ctrl.spice
 
-$(BUILD)/ctrl/saat_ctrl.spice: rtl/saat_ctrl.sv rtl/synth.sh rtl/spice_netlist.py
+$(BUILD)/ctrl/saat_ctrl.spice: rtl/saat_ctrl.sv rtl/saat_linear.svh rtl/synth.sh rtl/spice_netlist.py
 	bash rtl/synth.sh
+
+# the controller through the stock OpenROAD flow, as the bench ctrl_flow runs it
+.PHONY: flow
+flow: venv
+	$(PYTHON) -m saat.flow
 
 # layouts: each drawn cell is one gdstk script, and the core places the other three
 LAYOUTS := saat_fe saat_ota saat_sc1 saat_core
@@ -58,6 +79,11 @@ $(BUILD)/gds/saat_core.gds: $(BUILD)/gds/saat_fe.gds $(BUILD)/gds/saat_ota.gds $
 # the committed layout plots in doc/, drawn from the GDS by KLayout's Python module
 plots: gds
 	@for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py $(BUILD)/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
+
+# the datasheet's tables and figures from a sign-off run of saat.toml, whose commit and date are RUN in doc/datasheet.py
+DATASHEET_RUN ?= $(BUILD)/signoff/saat
+datasheet: venv
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN)
 
 # One conversion at typical. The model that model_agree compares with comes later, so signoff sim
 # misses that row and the target succeeds on loop_typ, the conversion's own row.
@@ -94,6 +120,10 @@ signoff:
 pending:
 	@echo "--- signoff/pending: open items ---"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending || true
+
+# the controller's map to C, fitted to the model at typical; rewrites rtl/saat_linear.svh
+linear: all
+	signoff sim signoff/saat.toml model_fit --corner tt --out $(BUILD)/signoff/linear | tee $(BUILD)/linear.log
 
 # recorded runs, outside CI
 duty45: all

@@ -241,8 +241,59 @@ calibration conversion of 177 cycles each. The units rotate through the roles ev
 mode the four rotations are visited in a pseudo-random order within each group of four cycles, and in
 calibration the bs = 0 and bs = 1 cycles keep rotation pointers of their own and move their S window
 one half-period earlier where needed, so that the windows of each bs value alternate between the two
-clock phases. The decimator, the offset store and the trim are not built yet, so ``temp``, ``ready``
-and ``err`` stay at 0.
+clock phases. The cycle count, the rotation state and the captured bit are single-edge registers, and
+only the phases that must change on both edges stay in dual-edge pairs.
+
+A single-edge datapath follows. The CoI decimator adds the weight N − 1 − j of each bs = 1 cycle
+into a 14-bit sum. After a calibration conversion the offset D = 2C − W is checked (an attempt fails
+when 4|D| > W, and the third failure sets ``err``) and stored. After a normal conversion one shared
+adder, used bit-serially for a shift-add multiply and a restoring divide, rescales the stored offset
+by VBE(t) at calibration over VBE(t) from the previous reading, subtracts it, forms 2/μ, adds the
+trim (two's complement, 2⁻¹⁰ a step), maps the result to °C with the constants that
+``model/fit_linear.py`` fits to the model at typical, rounds it to 1/256 °C with saturation and
+keeps (T + T0)/μ for the next reading's rescaling. The datapath idles for about 97 % of a
+conversion, so its registers run on two gated clocks (the kit's ``dlclkp`` cell), one for the
+decimator's sum and one for the arithmetic, which brought the controller from 0.50 to 0.24 µW in
+the kit's typical Liberty with the switching activity of a gate-level run over a whole conversion.
+The controller has 330 flops.
+
+Model
+-----
+
+``model/saat_model.sv`` is a real-number model of the front-end and the loop, driven by the
+controller's own phases, and ``model/model_tb.sv`` wraps it round ``saat_ctrl`` with a script of
+tester steps (power-up, die temperature, clock duty, trim, readings, the trim search). Each unit
+holds its own voltage. A precharge sets it to VDD, an empty to the emptied level, and a window
+integrates C·dV/dt = −I(V) from the unit's own emitter sweep, which is exponential between grid
+points, so the S and L samples come out of the junction rather than from a formula. The step that
+the base's move to VB adds at the window's end follows. At the transfer the four top plates are
+shorted and each bottom plate moves to its summing node, so the first integrator receives the held
+charge, the OTA's offset on every plate and the charge left by finite gain, which makes x1 the
+solution of one linear equation, less the part that a single time constant has not settled within
+the half-period. The summing nodes' net leakage is integrated between transfers. The second
+integrator samples and integrates x1 through Cs2/Cint2 with its own finite gain, Cff adds x1 at
+the comparator, and the comparator has its offset. With noise switched on, each transfer adds
+kT/C of four samples and the first OTA's integrated noise as a seeded Gaussian charge, which is an
+estimate, since ngspice's devices are silent in a transient.
+
+Every parameter comes from block runs made in the same command, at the run's corner and seed and at
+each temperature point that the run needs (``saat/params.py``). ``model_fe`` sweeps each emitter
+with the base low and takes its capacitance, the step at the window's end and the emptied level,
+``model_params`` takes the first OTA's offset and the summing nodes' net leakage in hold, both
+OTAs' gain and unity-gain frequency and, for model_res only, the noise, and ``model_cmp`` finds the
+comparator's offset by bisection. At tt the window integration gives VBE(t) and ΔVBE within 0.1 mV
+and 0.02 mV of fe_slope at 0 and 70 °C (block_params and fe_slope at tt, 2026-12-22). The model
+leaves out the charge errors of the transfer itself, an offset of every cycle and the emptied
+unit's charge, which put the extracted loop 0.0012 below its own front-end (see the failure note
+"Whole-loop μ below the front-end's on the extracted core"), so model_agree reads 0.0012 at tt.
+
+The start-up calibration removes an offset charge that is constant over temperature, rescaled by
+VBE(t). The first OTA's offset is not quite constant: at tt the seed-1 offset moved from −2.19 mV
+at 0 °C to −2.27 mV at 70 °C, and 0.08 mV left in a reading is 0.13 °C. Over 20 seeds the
+calibration residue reached about 1.1 °C at 3σ at tt and slow (``signoff sim signoff/saat.toml
+model_cal``, 2026-12-22) against the row's 0.2 °C, so cal_residual is open. Following such a drift
+needs the first OTA's offset cancelled in the loop itself, by chopping or by sampling the bottom
+plates against the summing nodes, which is a change to the analog blocks.
 
 Departures from the plan
 ------------------------

@@ -19,7 +19,7 @@ cp -r "$shim/ngspice" "$shim/verilator_main.cpp" src/
 sed 's/(1 << /(1ULL << /g' "$shim/verilator_shim.cpp" > src/verilator_shim.cpp
 grep -q '1ULL << i' src/verilator_shim.cpp
 
-ngspice -- vlnggen --top-module saat_ctrl_cosim ${cycles:+-GCONVERSION_CYCLES=$cycles} \
+ngspice -- vlnggen --top-module saat_ctrl_cosim ${cycles:+-GCONVERSION_CYCLES=$cycles} "-I$root/rtl" \
   "$root/rtl/saat_ctrl.sv" "$root/rtl/saat_ctrl_cosim.sv"
 
 # vlnggen names the library after a .v source and leaves it as ".so" for SystemVerilog

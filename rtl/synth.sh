@@ -7,9 +7,11 @@ cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
 liberty=$cells/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 mkdir -p "$out"
 
-# The isolation and probe cells need their own power domain, so they stay out.
+# The kit cells are read first, since the clock gates are instantiated by name. The isolation
+# and probe cells need their own power domain, so they stay out.
 yosys -q -l "$out/synth.log" -p "
-read_slang rtl/saat_ctrl.sv --top saat_ctrl
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS rtl/saat_ctrl.sv --top saat_ctrl
 synth -top saat_ctrl -flatten
 dfflibmap -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*

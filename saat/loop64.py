@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saat import decode, runs, waves
+from saat import decode, model, params, runs, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "ctrl" / "saat_ctrl_cosim.so"
@@ -65,6 +65,14 @@ def front_end_values(text):
     return runs.printed(text, "vbe_t"), runs.printed(text, "dvbe")
 
 
+def model_loop(folder, temp):
+    """mu decoded from the model's first 64 cycles, and the mu that its front-end predicts."""
+    model.write_params(params.measure(folder, [temp]), folder / "model_params.txt")
+    output = model.run(folder / "model_params.txt", ["reset", f"decode {CYCLES}"], folder, "loop64_model")
+    bits, x1_state, x2_state, vbe, dvbe = model.decoded(output)
+    return decode.mu_from_bits(bits, x2_state, vbe), 2 * dvbe / vbe
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -91,6 +99,12 @@ def main():
     print(f"mu_loop = {mu_loop:.6f}")
     print(f"mu_first_order = {mu_first:.6f}")
     print(f"mu_err = {mu_loop - mu_front:.6f}")
+
+    # the model on this corner's block parameters, for the same start-up wait and 64 cycles
+    mu_model, mu_model_front = model_loop(folder, float(os.environ["SIGNOFF_TEMP"]))
+    print(f"mu_model = {mu_model:.6f}")
+    print(f"model_dmu = {mu_model - mu_loop:.6f}")
+    print(f"model_front_dmu = {mu_model_front - mu_front:.6f}")
     print(f"cpu_s = {runs.child_cpu_seconds():.1f}")
 
 

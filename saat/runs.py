@@ -9,9 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def start(deck, folder, name):
-    """Copy benches/<deck> into the run folder and start ngspice on it there."""
-    shutil.copy(ROOT / "benches" / deck, folder / deck)
+def start(deck, folder, name, copy=True):
+    """Copy benches/<deck> into the run folder, unless it was written there, and start ngspice on it."""
+    if copy:
+        shutil.copy(ROOT / "benches" / deck, folder / deck)
     log = open(folder / f"{name}.log", "w")
     # line-buffered, so that progress lines reach the log while the run goes on
     command = ["stdbuf", "-oL", "ngspice", "-b", deck]

@@ -31,19 +31,8 @@ module saat_ctrl_tb;
     if (failures <= 30) $display("FAIL at %0t ns: %s", $time, message);
   endfunction
 
-  // bit stream: a first-order loop at mu = 0.35, or a period of four to tempt the rotation
-  real mu = 0.35, accumulator = 0.0;
-  bit pattern = 0;
-  int decisions = 0;
-
-  always @(posedge cmpclk) begin
-    if (pattern) bs <= (decisions % 4) == 0;
-    else begin
-      accumulator += mu - (bs ? 1.0 : 0.0);
-      bs <= accumulator > 0.0;
-    end
-    decisions++;
-  end
+  // calibration conversions that the bit stream leads to
+  int calibrations = 1;
 
   // one cycle as seen at the middle of each half-period
   logic [36:0] bhi_at[4], pre_at[4], blo_at[4], emp_at[4];
@@ -53,6 +42,25 @@ module saat_ctrl_tb;
   logic [3:0] bhi_before;
   logic       bs_cycle, mode_cycle;
   int         h = -1, cycle = -1, run_cycles = 0;
+
+  // bit stream: a first-order loop at mu = 0.35 (1/2 in calibration), a period of four (two in
+  // calibration) to tempt the rotation, a stuck comparator, or one that toggles every cycle
+  localparam int LOOP = 0, PERIOD = 1, STUCK0 = 2, STUCK1 = 3, TOGGLE = 4;
+  real mu = 0.35, accumulator = 0.0;
+  string bits = "loop";
+  int pattern = LOOP, decisions = 0;
+
+  always @(posedge cmpclk) begin
+    if (pattern == STUCK0) bs <= 1'b0;
+    else if (pattern == STUCK1) bs <= 1'b1;
+    else if (pattern == PERIOD) bs <= mode ? decisions % 2 == 1 : decisions % 4 == 0;
+    else if (pattern == TOGGLE) bs <= decisions % 2 == 1;
+    else begin
+      accumulator += (mode ? 0.5 : mu) - (bs ? 1.0 : 0.0);
+      bs <= accumulator > 0.0;
+    end
+    decisions++;
+  end
 
   // counts for the shares, per unit
   int p_count[4], l_count[4], z_count[2][4], role_count[4][4], bs_cycles[2];
@@ -220,7 +228,6 @@ module saat_ctrl_tb;
     if ((bhi & blo) !== 4'b0) fail($sformatf("bhi and blo together at h%0d", h));
     if ((blo & (pre | emp)) !== 4'b0) fail($sformatf("window during pre or emp at h%0d", h));
     if (rst1 !== rst2) fail("rst1 and rst2 differ");
-    if (ready !== 1'b0 || err !== 1'b0 || temp !== 16'd0) fail("ready, err or temp moved");
 
     // start-up wait, then normal, calibration, normal
     if (cycle < WAIT_CYCLES) begin
@@ -228,7 +235,8 @@ module saat_ctrl_tb;
     end else begin
       run_cycles = cycle - WAIT_CYCLES;
       if (run !== 1'b1) fail("run low after the wait");
-      if (mode !== (run_cycles / CONVERSION_CYCLES == 1)) fail($sformatf("mode %b in conversion %0d", mode, run_cycles / CONVERSION_CYCLES));
+      if (mode !== (run_cycles / CONVERSION_CYCLES >= 1 && run_cycles / CONVERSION_CYCLES <= calibrations))
+        fail($sformatf("mode %b in conversion %0d", mode, run_cycles / CONVERSION_CYCLES));
       if (rst1 !== ((h == 35 || h == 36) && run_cycles % CONVERSION_CYCLES == CONVERSION_CYCLES - 1))
         fail($sformatf("rst1 %b at h%0d of cycle %0d", rst1, h, run_cycles));
     end
@@ -258,13 +266,52 @@ module saat_ctrl_tb;
 
   always @(clk) if (rst_n) #(HALF / 2) sample();
 
+  // readings: ready rises with the first reading after the calibration, within 40 transfers of the
+  // integrators' reset, and err only after the last failed calibration
+  int resets = 0, transfers = 0, readings = 0;
+  logic [15:0] temp_last = 16'd0;
+
+  always @(posedge rst1) if (run) begin
+    resets++;
+    transfers = 0;
+  end
+
+  always @(posedge tsh) transfers++;
+
+  always @(temp or ready or err) if (rst_n && cycle >= 0) begin
+    $display("reading after conversion %0d, %0d transfers: temp = %0d ready = %0d err = %0d", resets, transfers,
+             $signed(temp), ready, err);
+    if (temp !== temp_last || ready) readings++;
+    temp_last = temp;
+    if (ready === 1'b1 && (resets < calibrations + 2 || transfers > 40)) fail("ready out of its window");
+    if (err === 1'b1 && (calibrations != 3 || resets < calibrations)) fail("err out of its window");
+  end
+
+`ifndef GATE_LEVEL
+  always @(posedge clk) if (dut.handover_window && dut.job == dut.IDLE && dut.op == dut.NONE)
+    $display("sum = %0d calibration = %0d", dut.sum, mode);
+`endif
+
   initial begin
-    if ($test$plusargs("pattern")) pattern = 1;
+    if (!$value$plusargs("bits=%s", bits)) bits = "loop";
+    if (bits == "period") pattern = PERIOD;
+    else if (bits == "stuck0") pattern = STUCK0;
+    else if (bits == "stuck1") pattern = STUCK1;
+    else if (bits == "toggle") pattern = TOGGLE;
+    else if (bits != "loop") $fatal(1, "unknown bit stream %s", bits);
+    if (pattern == STUCK0 || pattern == STUCK1) calibrations = 3;
+    if (!$value$plusargs("trim=%d", trim)) trim = 8'd0;
     clear_counts();
     #(5 * HALF) rst_n = 1'b1;
-    // the wait, a normal, a calibration and a normal conversion
-    #((WAIT_CYCLES + 3 * CONVERSION_CYCLES + 1) * 37 * HALF);
-    if (cycle < WAIT_CYCLES + 3 * CONVERSION_CYCLES) fail($sformatf("only %0d cycles seen", cycle));
+    // the wait, a normal conversion, the calibrations and two normal conversions
+    #((WAIT_CYCLES + (calibrations + 3) * CONVERSION_CYCLES + 10) * 37 * HALF);
+    if (cycle < WAIT_CYCLES + (calibrations + 3) * CONVERSION_CYCLES) fail($sformatf("only %0d cycles seen", cycle));
+    if (calibrations == 3) begin
+      if (err !== 1'b1 || ready !== 1'b0 || temp !== 16'd0) fail("a stuck comparator did not end in err");
+    end else if (err !== 1'b0 || ready !== 1'b1) begin
+      fail("no ready after the calibration");
+    end
+    $display("temp = %0d", $signed(temp));
     $display("failures = %0d", failures);
     $display("unknown_bits = %0d", unknown_bits);
     $finish;
