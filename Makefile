@@ -149,5 +149,9 @@ crossing-%: all
 	signoff sim signoff/crossings/saat.toml $(CROSSING_BENCHES) --corner $* --samples 0 \
 	  --out $(BUILD)/signoff/crossing-$* | tee $(BUILD)/crossings/$*.log
 
+# CPU seconds that the command benches of the last sign-off runs printed
+cputime:
+	$(PYTHON) -m saat.cputime $(BUILD)/signoff
+
 clean:
 	rm -rf $(BUILD)

@@ -4,39 +4,37 @@ CPU time and recorded runs
 CPU time of the benches
 -----------------------
 
-The table gives each run of the ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-085b175 (2026-12-22), with the four configurations side by side on 8 cores and a recorded run of
-sum1_cm on one more core. For loop64 and power it is the CPU time that they print (cpu_s, their
-two decks together). For the decks it is the wall time of the run, which is longer than its CPU time
-while the cores are shared, so the column totals are upper bounds. The whole of ``.ci/run`` took
-31 minutes 52 s of wall time and 141 CPU-minutes (user and system time of its process tree, from
-``/usr/bin/time``), the build and unit tests about 7 minutes of it.
+The table gives the CPU seconds that the command benches printed (cpu_s, their own ngspice, model,
+logic and flow runs together) in the ``signoff run`` inside ``.ci/run`` on a clean clone of commit
+8467238 (2026-12-22), with the four configurations side by side on 8 cores (``make cputime`` sums
+them). The whole of ``.ci/run`` took 43 minutes 22 s of wall time and 294 CPU-minutes (user and
+system time of its process tree, from ``/usr/bin/time``). The benches below printed 241
+CPU-minutes of it, and the rest, about 53, went to the decks of release 0.2 (whose own table, from
+its run on commit 085b175, is in the history of this note), the build and the unit tests.
 
-This misses the plan's budget for the release, 120 CPU-minutes, and loop64 takes 25.5 to 25.7
-CPU-minutes a corner against 25. In runs outside CI on the same circuit, with fewer runs beside it,
-loop64 took 24.0 to 26.0 CPU-minutes a corner. int1_settle runs twice a corner, in saat.toml and in
-saat_core.toml, at the halved step limits that the extracted core needs.
+This misses the budget of 180 CPU-minutes and 40 minutes on 8 cores, so the CI run would not fit a
+two-core machine within 120 minutes. The model benches take most of the increase: each model run
+measures its parameters in three ngspice sessions at two or three temperatures, 12 to 40 CPU-seconds
+at slow, against the architecture's 10 s. The first attempts removed what did not move a figure (the
+L-window transient, one bisection step of the comparator, the noise run outside model_res) and
+settled the sweeps' convergence at slow, which had cost up to 240 s a run. Merging the sessions saves
+nothing, since the load is per device and a transient on the merged circuit costs more.
 
-=============  ===========  ==========  ==========  ================  ==========================
-configuration  bench        tt (s)      slow (s)    fast (s)          note
-=============  ===========  ==========  ==========  ================  ==========================
-saat           loop64       1,532       1,544       1,538             cpu_s, loop and front-end
-saat           power        841         not run     not run           cpu_s, analog and controller
-saat           int1_settle  531         502         522               two transients
-saat           fe_slope     149         179         109               0 and 70 °C in one run
-saat           fe_pss       105         119         108
-saat           cmp          11          11          9                 211 s for 20 seeds at tt
-saat           fe_units     not run     not run     not run           130 s for 20 seeds at tt
-saat           sum1_leak    not run     not run     not run           35 s (tt), 25 s (fast), 20 seeds
-saat           ota1_ac      4           10          6
-saat           ota2_ac      3           8           5
-saat           bias_start   1           1           1                 per temperature
-saat_core      int1_settle  500         516         503               with DRC, LVS, pex: 31 s
-saat_fe        fe_slope     168         181         153               with DRC, LVS, pex: 24 s
-saat_ota       ota1_ac      12          19          8                 with DRC, LVS, pex: 17 s
-=============  ===========  ==========  ==========  ================  ==========================
+===========  =====  ============  =========================================================
+bench        runs   CPU-seconds   note
+===========  =====  ============  =========================================================
+loop64       3      5,295         tt, slow, fast; transistor loop, front-end and the model
+model_acc    240    7,145         20 seeds, 4 temperatures, 3 corners; 30 s a run on average
+model_cal    60     1,294         20 seeds, 3 corners; 22 s a run on average
+ctrl_flow    1      642           stock flow, routing takes most of it
+power        1      98            analog deck at tt and the controller's activity run
+model_res    1      8             tt
+ctrl_bench   1      about 5       not printed; Verilator, 13 cases
+ctrl_reset   1      about 1       not printed; Icarus
+===========  =====  ============  =========================================================
 
-The planted faults reran ota1_ac at three corners (10 s) and LVS of the core (3 s).
+The planted faults reran ctrl_bench, two seeds of model_acc at fast and 70 °C, ota1_ac and LVS of
+the core (30 s of wall time in all).
 
 Recorded runs
 -------------

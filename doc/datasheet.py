@@ -25,7 +25,7 @@ POWER_PNG = ROOT / "doc" / "datasheet_power.png"
 
 # The sign-off run that the datasheet describes, as its commit and date. The text and every figure
 # take it from here, so this is the one line to change before the datasheet is made again.
-RUN = ""
+RUN = "8467238 (2026-12-22)"
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
@@ -107,7 +107,10 @@ def config_rows(path=CONFIG):
 
 
 def row_corners(row):
-    return tuple(row.get("corners", CORNERS))
+    """The corners of a row; a mismatch row that names none runs at typical alone."""
+    if "corners" in row:
+        return tuple(row["corners"])
+    return ("tt",) if "samples" in row else CORNERS
 
 
 def row_points(row):

@@ -17,7 +17,8 @@ SPICE subcircuits, and ``saat_ctrl``, the controller in SystemVerilog, hardened 
 
 .. generated run
 
-This text is written by ``make datasheet`` from the sign-off run.
+Every table and figure below comes from one run of ``signoff run signoff/saat.toml`` on commit
+8467238 (2026-12-22), unless it says otherwise.
 
 .. end generated run
 
@@ -217,13 +218,79 @@ corner and seed. A dash marks a corner at which the specification does not set t
 
 .. generated characteristics
 
-This table is written by ``make datasheet`` from the sign-off run.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 9 9 9 9 13 13
+
+   * - Characteristic
+     - Conditions
+     - tt
+     - slow
+     - fast
+     - Limit
+     - From
+     - Status
+   * - Error after a one-point trim at 35 °C
+     - at 0, 20, 50 and 70 °C, 3σ of 20 seeds
+     - −0.691 to 0.964 °C
+     - −0.638 to 1.09 °C
+     - −0.679 to 0.698 °C
+     - ±1.5 °C
+     - model, extracted blocks
+     - met on the schematic
+   * - Error after trim, stretch limit
+     - at 0, 20, 50 and 70 °C, 3σ of 20 seeds, stretch row
+     - −0.691 to 0.964 °C
+     - −0.638 to 1.09 °C
+     - −0.679 to 0.698 °C
+     - ±1 °C
+     - model, extracted blocks
+     - missed on the schematic (stretch)
+   * - Offset left after the start-up calibration
+     - 3σ of 20 seeds
+     - −1.14 to 1.02 °C
+     - −1.10 to 1.02 °C
+     - −1.15 to 0.915 °C
+     - ±0.2 °C
+     - model, extracted blocks
+     - missed on the schematic
+   * - Shift of the reading from 1.62 to 1.98 V
+     - at 35 °C
+     - 0.0117 °C
+     - 0.00476 °C
+     - 0.00165 °C
+     - ±0.25 °C
+     - transistors, extracted
+     - met on the schematic
+   * - Resolution of one conversion, rms (estimate)
+     - stretch row
+     - 29.3 mK
+     - –
+     - –
+     - ≤ 50 mK
+     - model, extracted blocks
+     - met on the schematic (stretch)
+   * - Supply power, controller included
+     - at the corner
+     - 2.27 µW
+     - –
+     - –
+     - ≤ 4 µW
+     - transistors, extracted
+     - met on the schematic
 
 .. end generated characteristics
 
 .. generated missed
 
-This list is written by ``make datasheet`` from the sign-off run.
+These rows are not met in the run, each with its worst figure as signoff printed it:
+
+* 64-cycle μ, model less transistors (``model_agree``): worst 0.001213 at tt, against at least
+  -0.001, at most 0.001 (missed on the schematic).
+* Offset left after the start-up calibration (``cal_residual``): worst -1.1504 °C at fast, 3sigma of
+  20 samples, against at least -0.2, at most 0.2 (missed on the schematic).
+* Error after trim, stretch limit (``inaccuracy_1c``): worst 1.0919 °C at slow temp=0, 3sigma of 20
+  samples, against at least -1, at most 1 (missed on the schematic (stretch)).
 
 .. end generated missed
 
@@ -338,7 +405,30 @@ the words that it found in the run.
 
 .. generated trim
 
-This table is written by ``make datasheet`` from the sign-off run.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 12 12 12
+
+   * - Corner
+     - Trim searches
+     - Least word
+     - Greatest word
+     - Mean word
+   * - tt
+     - 80
+     - −13
+     - 5
+     - −3.00
+   * - slow
+     - 80
+     - −81
+     - −62
+     - −72.0
+   * - fast
+     - 80
+     - 65
+     - 81
+     - 73.2
 
 .. end generated trim
 
@@ -364,6 +454,233 @@ listed here for reviews and for work on the IP.
 
 .. generated signoff
 
-This table is written by ``make datasheet`` from the sign-off run.
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 9 9 9 9 13 13
+
+   * - Characteristic
+     - Conditions
+     - tt
+     - slow
+     - fast
+     - Limit
+     - From
+     - Status
+   * - ΔVBE slope from 0 to 70 °C against (k/q)·ln 32
+     - at the corner
+     - −0.229 %
+     - −0.524 %
+     - −0.120 %
+     - ±3 %
+     - transistors, extracted
+     - met on the schematic
+   * - First integrator settling error in a half-period
+     - at the corner
+     - 1.32 µV
+     - 23.6 µV
+     - 0.700 µV
+     - ≤ 25 µV
+     - transistors, extracted
+     - met on the schematic
+   * - First OTA DC gain, full load
+     - at the corner
+     - 74.7 dB
+     - 73.5 dB
+     - 74.7 dB
+     - ≥ 65 dB
+     - transistors, extracted
+     - met on the schematic
+   * - First OTA phase margin, integrate
+     - at the corner
+     - 97.3°
+     - 99.6°
+     - 96.0°
+     - ≥ 60°
+     - transistors, extracted
+     - met on the schematic
+   * - First OTA common-mode loop phase margin
+     - at the corner
+     - 90.4°
+     - 91.1°
+     - 90.1°
+     - ≥ 45°
+     - transistors, extracted
+     - met on the schematic
+   * - Second OTA DC gain, full load
+     - at the corner
+     - 72.3 dB
+     - 70.4 dB
+     - 73.7 dB
+     - ≥ 65 dB
+     - transistors, extracted
+     - met on the schematic
+   * - Second OTA phase margin
+     - at the corner
+     - 82.2°
+     - 83.8°
+     - 81.2°
+     - ≥ 60°
+     - transistors, extracted
+     - met on the schematic
+   * - Second OTA common-mode loop phase margin
+     - at the corner
+     - 78.5°
+     - 78.4°
+     - 78.9°
+     - ≥ 45°
+     - transistors, extracted
+     - met on the schematic
+   * - Bias current after a slow supply ramp, share of its operating value
+     - at 0 and 70 °C
+     - 1.00
+     - 1.00
+     - 1.00
+     - 0.9 to 1.1
+     - transistors, schematic
+     - met on the schematic
+   * - 64-cycle μ less the front-end's μ, typical
+     - at the corner
+     - −0.00120
+     - –
+     - –
+     - ±0.002
+     - transistors, extracted
+     - met on the schematic
+   * - 64-cycle μ less the front-end's μ
+     - at the corner
+     - −0.00120
+     - −0.000766
+     - −0.00187
+     - ±0.002
+     - transistors, extracted
+     - met on the schematic
+   * - 64-cycle μ, model less transistors
+     - at the corner
+     - 0.00121
+     - –
+     - –
+     - ±0.001
+     - model against transistors, extracted
+     - missed on the schematic
+   * - Controller bench around the model, failures
+     - one run, no corner
+     - 0
+     - –
+     - –
+     - ≤ 0
+     - RTL around the model
+     - met
+   * - Unknown output bits after reset
+     - one run, no corner
+     - 0
+     - –
+     - –
+     - ≤ 0
+     - RTL in Icarus
+     - met
+   * - Controller setup slack, slow, 5 % derate
+     - one run, no corner
+     - 1000 ns
+     - –
+     - –
+     - ≥ 0 ns
+     - routed controller
+     - met
+   * - Controller hold slack, slow, 5 % derate
+     - one run, no corner
+     - 0.141 ns
+     - –
+     - –
+     - ≥ 0 ns
+     - routed controller
+     - met
+   * - Controller setup slack, fast, 5 % derate
+     - one run, no corner
+     - 1000 ns
+     - –
+     - –
+     - ≥ 0 ns
+     - routed controller
+     - met
+   * - Controller hold slack, fast, 5 % derate
+     - one run, no corner
+     - 0.0970 ns
+     - –
+     - –
+     - ≥ 0 ns
+     - routed controller
+     - met
+   * - Controller routing violations
+     - one run, no corner
+     - 0
+     - –
+     - –
+     - ≤ 0
+     - routed controller
+     - met
+   * - First OTA phase margin, smaller of integrate and hold
+     - at the corner
+     - 78.3°
+     - 79.7°
+     - 77.3°
+     - ≥ 60°
+     - transistors, extracted
+     - met on the schematic
+   * - First OTA offset
+     - 3σ of 20 seeds
+     - −12.4 to 9.56 mV
+     - –
+     - –
+     - ±55 mV
+     - transistors, extracted
+     - met on the schematic
+   * - A unit's VBE(t) less the mean of four
+     - 3σ of 20 seeds
+     - −1.23 to 1.03 mV
+     - –
+     - –
+     - ±2.6 mV
+     - transistors, extracted
+     - met on the schematic
+   * - A unit's ΔVBE less the mean of four
+     - 3σ of 20 seeds
+     - −0.237 to 0.204 mV
+     - –
+     - –
+     - ±2.6 mV
+     - transistors, extracted
+     - met on the schematic
+   * - A unit's Cs against the mean of four
+     - 3σ of 20 seeds
+     - −0.0621 to 0.0609 %
+     - –
+     - –
+     - ±0.44 %
+     - transistors, extracted
+     - met on the schematic
+   * - Comparator offset
+     - 3σ of 20 seeds
+     - −20.8 to 26.6 mV
+     - –
+     - –
+     - ±100 mV
+     - transistors, schematic
+     - met on the schematic
+   * - Smallest comparator input resolved
+     - at the corner
+     - 100 µV
+     - 100 µV
+     - 100 µV
+     - ≤ 1000 µV
+     - transistors, schematic
+     - met on the schematic
+   * - Net summing-node leakage
+     - 3σ of 20 seeds
+     - –
+     - –
+     - −5.19 to 5.25 fA
+     - ±100 fA
+     - transistors, extracted
+     - met on the schematic
 
 .. end generated signoff

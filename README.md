@@ -4,8 +4,9 @@ saat is a temperature-sensor IP for a wearable patch SoC on SKY130. A capacitive
 front-end produces VBE and a PTAT ΔVBE with no bias current source, and a second-order
 switched-capacitor ΔΣ modulator balances 2ΔVBE against VBE, so the bitstream density is
 μ = 2ΔVBE/VBE(t), about 0.28 at 0 °C and 0.47 at 70 °C. A SystemVerilog controller sequences the
-switches, rotates the four front-end units through their roles and, in a later release, calibrates
-the loop offset at power-up and returns °C after a one-point trim. It runs from 1.62 to 1.98 V and a
+switches, rotates the four front-end units through their roles, decimates each conversion,
+calibrates the loop offset at power-up and returns °C after a one-point trim. `doc/datasheet.rst`
+describes the IP as a chip team uses it. It runs from 1.62 to 1.98 V and a
 32.768 kHz clock.
 
 ```
@@ -34,7 +35,7 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
-a clean clone of commit 085b175 (2026-12-22), which took 32 minutes and 141 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
+a clean clone of commit 8467238 (2026-12-22), which took 43 minutes and 294 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
 35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
 worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
 bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
@@ -54,7 +55,7 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 | OTA2 DC gain, full load | ≥ 65 dB | 70.4 dB | slow | extracted | saat |
 | OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 81.2° / 78.4° | fast / slow | extracted | saat |
 | bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C | schematic | saat |
-| power at 1.8 V, 35 °C, logic included | ≤ 4 µW | 2.22 µW | tt | extracted | saat |
+| power at 1.8 V, 35 °C, logic included (controller from the kit's Liberty) | ≤ 4 µW | 2.27 µW | tt | extracted | saat |
 | 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.00120 | tt | extracted | saat |
 | 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.00187 | fast | extracted | saat |
 | first OTA offset, 3σ of 20 seeds | ±55 mV | −12.4 mV | tt | extracted | saat |
@@ -62,21 +63,31 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 | unit VBE(t), ΔVBE and Cs less the mean of four, 3σ of 20 seeds | ±2.6 mV, ±2.6 mV, ±0.44 % | −1.23 mV, −0.24 mV, −0.062 % | tt | extracted | saat |
 | comparator offset, 3σ of 20 seeds | ±100 mV | 26.6 mV | tt | schematic | saat |
 | smallest comparator input resolved | ≤ 1 mV | 100 µV | every corner | schematic | saat |
+| 64-cycle μ, model less transistors | ±0.001 | 0.00121 (missed) | tt | model, extracted | saat |
+| offset left after the start-up calibration, 3σ of 20 seeds | ±0.2 °C | −1.15 °C (missed) | fast | model | saat |
+| error after a trim at 35 °C, 0 to 70 °C, 3σ of 20 seeds | ±1.5 °C (stretch ±1.0 °C) | 1.09 °C | slow, 0 °C | model | saat |
+| resolution of a 100 ms conversion (stretch, noise an estimate) | ≤ 50 mK | 29.3 mK | tt | model | saat |
+| controller bench failures / unknown bits after reset | 0 / 0 | 0 / 0 | | logic | saat |
+| controller setup / hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 999.95 ns / 0.097 ns | fast (hold) | stock flow | saat |
+| controller routing violations | 0 | 0 | | stock flow | saat |
 
 The drawn cells are clean in DRC (KLayout and Magic) and LVS, and their own configurations end in
-SIGNOFF PASS. The planted faults (a crossed OTA input pair, and the core's cells drawn 0.1 µm apart)
-are caught. saat.toml ends in SIGNOFF OPEN, because the rows of the model, the calibration, the trim
-and the controller's flow wait for parts that are not built yet (`signoff/pending`). Two figures sit
-close to their limits: the settling at slow with the second integrator's extracted OTA as its load
-(23.6 µV), and the whole loop's μ at fast (−0.00187), whose shortfall on the extracted core is
-described in the failure note "Whole-loop μ below the front-end's on the extracted core".
+SIGNOFF PASS. The planted faults (a crossed OTA input pair, the core's cells drawn 0.1 µm apart, an
+off-by-one in the controller's CoI weight and a low-Vt switch onto a summing node) are caught.
+saat.toml ends in SIGNOFF OPEN on two rows, both listed in `signoff/pending` with their cause: the
+model leaves out the transfer's own charge errors, so it reads 0.0012 above the transistor loop,
+and the first OTA's offset drifts with temperature more than one start-up calibration can follow.
+The controller's share of the power comes from the kit's Liberty with gate-level activity rather
+than from transistors, and the CI run takes 294 CPU-minutes against a budget of 180 (see "CPU time
+and recorded runs").
 
 ## Getting started
 
 The project needs the machine's EDA tools: `signoff` (the sign-off command; only a last line of
-`SIGNOFF PASS` is signed off), ngspice 45 with XSPICE, Verilator, Icarus Verilog and Yosys with
-`read_slang`, Magic, netgen and KLayout, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. The Python
-packages (numpy, pytest and gdstk) are installed by `make` into `build/venv`.
+`SIGNOFF PASS` is signed off), ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys with
+`read_slang`, OpenROAD with OpenSTA and the OpenROAD flow scripts in `$FLOW_HOME`, Magic, netgen and
+KLayout, and the SKY130 PDK (`sky130A`) under `$PDK_ROOT`. The Python
+packages (numpy, pytest, gdstk and matplotlib) are installed by `make` into `build/venv`.
 
 ```
 make sim     # builds everything, then runs one whole-modulator conversion at typical and prints μ
@@ -87,8 +98,7 @@ make test    # builds everything, runs the unit tests and signoff run on every c
 cycles of the whole modulator in transistors, with the drawn core extracted) and prints a progress
 line every eight cycles. It ends with the decoded μ (`mu_loop`), the front-end's own μ at the same
 supply and temperature (`mu_front`) and their difference (`mu_err`), and it succeeds when signoff
-finds the row loop_typ met. The row model_agree, on the same run, waits for the model, so the target
-reads loop_typ alone. `make test` takes about 40 minutes on 8 cores and ends with the list of open
+finds the row loop_typ met; the same run prints the model's μ for the row model_agree. `make test` takes about 45 minutes on 8 cores and ends with the list of open
 items.
 
 Runs that are too long for CI are make targets whose results are recorded in the note "CPU time and
@@ -108,5 +118,7 @@ at the crossings of the supply, temperature and process ranges).
 | `saat/` | measurements and bench scripts in Python |
 | `sizing/` | gm/ID tables swept by ngspice and the sizing scripts |
 | `signoff/` | the sign-off configurations, the locked limits, the open items and the crossing corners |
-| `tests/` | unit tests, the controller's testbench and the planted faults |
-| `doc/` | design notes, the design review, failures, CPU times, layout plots |
+| `model/` | the real-number model of the front-end and loop, its tester script bench and the linearisation fit |
+| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
+| `tests/` | unit tests, the controller's testbenches and the planted faults |
+| `doc/` | the datasheet and its plot script, design notes, the design review, failures, CPU times, plots |
