@@ -74,11 +74,8 @@ def model_loop(folder, temp):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = runs.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for name in ("header.spice", "cells.spice"):
-        if not (folder / name).exists():
-            sys.exit(f"{folder / name} is missing")
     runs.link(folder, "saat_ctrl_cosim.so", COSIM)
 
     loop = runs.start("loop64.sp", folder, "loop64")

@@ -115,11 +115,8 @@ def resolution(folder, temp, readings=20):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = runs.run_folder()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    for name in ("header.spice", "cells.spice"):
-        if not (folder / name).exists():
-            sys.exit(f"{folder / name} is missing")
     bench = sys.argv[1] if len(sys.argv) > 1 else ""
     if bench == "cal":
         calibration(folder)

@@ -116,11 +116,8 @@ def measure(folder, temps, noise=False):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = runs.run_folder()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    for name in ("header.spice", "cells.spice"):
-        if not (folder / name).exists():
-            sys.exit(f"{folder / name} is missing")
     values = measure(folder, [temp])
     model.write_params(values, folder / "model_params.txt")
     point = values["points"][0]

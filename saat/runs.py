@@ -1,5 +1,6 @@
 """ngspice runs of the project's own decks inside a signoff command bench."""
 
+import os
 import resource
 import shutil
 import subprocess
@@ -7,6 +8,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_folder():
+    """The run folder that signoff gives a command bench, holding its header and netlist."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).exists():
+            sys.exit(f"{folder / name} is missing")
+    return folder
 
 
 def start(deck, folder, name, copy=True):

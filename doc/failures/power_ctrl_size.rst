@@ -11,4 +11,5 @@ The power bench now takes the controller's power from the kit's typical Liberty 
 the switching activity of a gate-level run of the same netlist in Icarus, over one whole conversion
 period from the end of the first corrected conversion, so the arithmetic after a conversion and
 the decimation of the next are both in it. The analog blocks stay at transistor level. The run
-takes seconds; the figure is a library estimate, which the open item power_ctrl_transistors records.
+takes seconds. The figure is a library estimate and not a transistor-level one, as the README and the
+datasheet say beside it.
