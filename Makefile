@@ -8,7 +8,7 @@ export PIP_NO_CACHE_DIR := 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIZING := $(wildcard sizing/size_*.py)
 
-.PHONY: all venv gmid sizes ctrl synth model linear gds plots datasheet sim test pytest signoff pending duty45 leakage powerup sum1-cm crossings cputime clean
+.PHONY: all venv gmid sizes ctrl synth model linear gds plots datasheet sim test pytest signoff pending duty45 leakage powerup sum1-cm cal-drift crossings cputime clean
 
 all: venv gmid sizes ctrl synth model gds
 
@@ -138,6 +138,10 @@ powerup: all
 sum1-cm: all
 	bash rtl/build_cosim.sh 120
 	signoff sim signoff/saat.toml sum1_cm --corner fast | tee $(BUILD)/sum1_cm.log
+
+# calibration residue of a sign-off run with averaged readings, and with a drift correction emulated
+cal-drift: model
+	$(PYTHON) model/cal_drift.py $(DATASHEET_RUN) | tee $(BUILD)/cal_drift.log
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := slow_hv fast_lv slow_lowrc fast_highrc

@@ -2,6 +2,13 @@
 .include header.spice
 .include cells.spice
 
+* The run's reltol of 1e-4 lets a decision within about 1 mV of the turning point go either way,
+* whatever the step limit: at fast, seed 1, 70 C a 0.1 ns limit decided -5 mV wrongly, 0.5 mV from
+* the turning point, where 1 ns, 30 ps and 10 ps did not. At reltol 1e-5 with a 5 ns limit all 17
+* searches at tt, slow and fast, 0 and 70 C matched reltol 1e-6 with a 0.1 ns limit, and each
+* decision takes a fifth of the time.
+.option reltol=1e-5
+
 vdd vdd 0 {vdd}
 .csparam supply = {vdd}
 
@@ -36,14 +43,17 @@ xload bs 0 0 vdd vdd bs_read sky130_fd_sc_hd__buf_2
 .control
 save v(bs)
 
-* Five steps between -40 and +40 mV leave 2.5 mV, far below what moves the loop's reading.
+* Seven steps between -40 and +40 mV leave 0.6 mV. The offset moves the mean reading little, but
+* the trim search and the calibration each turn on single decisions. At fast, seed 2, 0 C an error
+* of 1.1 mV moved the trim word by one step, and at fast, seed 1 the 55 % duty calibration residue
+* stepped by 0.06 C between -6.25 and -5.5 mV.
 let tstop = const.tread + 1n
 let low = -0.04
 let high = 0.04
 let k = 0
 let middle = 0
 let set = 0
-while const.k < 5
+while const.k < 7
   let const.middle = (const.low + const.high)/2
   let const.set = 0.01
   if const.middle > 0
@@ -57,7 +67,7 @@ while const.k < 5
   let half_middle = -half_middle
   alter epre_n gain=$&half_set
   alter efin_n gain=$&half_middle
-  tran 20p $&const.tstop 0 100p
+  tran 20p $&const.tstop 0 5n
   meas tran bs_read find v(bs) at=$&const.tread
   if bs_read > 0.5*const.supply
     let const.high = const.middle

@@ -56,6 +56,16 @@ asw3 %v(hold_ctl) %gd(m3 xfe.e3) hold_switch
 * the bias has a second operating point with no current, which a later analysis can fall into
 .nodeset v(xbias.ng)=0.45 v(xbias.pg)={vdd-0.4}
 
+* In HSPICE mode ngspice solves every sweep point from scratch, so the starting guess sets the cost
+* of the sweep. These nodes cut each point's Newton steps from about 55 to 25 at 35 and 70 C, and a
+* little at 0 C. The first four are the floating inner nodes of the bcm NOR4 and short-enable NAND2
+* stacks under their extracted names; where a netlist lacks them, ngspice warns and ignores them.
+* A longer list costs more than it saves, since each nodeset is searched for across the matrix at
+* every step until the nodesets are released.
+.nodeset v(xfe.xoff_a_109_297)={vdd-0.04} v(xfe.xoff_a_191_297)={vdd-0.01} v(xfe.xoff_a_297_297)={vdd}
+.nodeset v(xfe.xenable_a_113_47)=0.06
+.nodeset v(vcm)=0.71 v(ib_vb)=0.61 v(xbias.va)=1.18 v(xbias.vb)=0.52 v(xbias.vr)=0.67
+
 .control
 * replaced by the driver with the run's temperature points
 set temps = ( 35 )
@@ -75,13 +85,27 @@ foreach tc $temps
   let l_level = s_level - 0.0866 - 0.000297*tcv
 
   * window state: each emitter's current against its voltage
-  * The model needs the current from near the top, where the fall takes nanoseconds, down to below
-  * the L level. The sweep runs downwards and stops 0.1 V below the L level, since it slows where the
-  * current nears picoamperes.
+  * The model needs the current from near the top, where the fall takes nanoseconds, down to 0.1 V
+  * below the L level. Where the windows end, from 50 mV above the S level to 30 mV below the L
+  * level, the points are 10 mV apart, above that 20 mV and below it 30 mV, all on the 10 mV grid
+  * from 0.85 V. Against 10 mV throughout, VBE(t) and dVBE moved by under 0.2 uV at every corner.
   let v_low = l_level - 0.1
-  dc vgrid 0.85 $&v_low -0.01
+  let top_end = 0.85 - 0.02*floor((0.8 - s_level)/0.02)
+  let band_end = top_end - 0.01*(1 + floor((top_end - l_level + 0.02)/0.01))
+  let top_stop = top_end - 0.01
+  let band_start = top_end - 0.01
+  let band_stop = band_end - 0.005
+  let bottom_start = band_end - 0.03
   set iv_file = "model_iv_$k"
+  unset appendwrite
+  dc vgrid 0.85 $&top_stop -0.02
   wrdata $iv_file i(vam0) i(vam1) i(vam2) i(vam3)
+  set appendwrite
+  dc vgrid $&band_start $&band_stop -0.01
+  wrdata $iv_file i(vam0) i(vam1) i(vam2) i(vam3)
+  dc vgrid $&bottom_start $&v_low -0.03
+  wrdata $iv_file i(vam0) i(vam1) i(vam2) i(vam3)
+  unset appendwrite
 
   * capacitance at each emitter near the S level
   alter vgrid dc=$&const.s_level
@@ -109,12 +133,18 @@ foreach tc $temps
   setplot const
   let tcv = $tc
   let s_level = 0.6137 - 0.00228*tcv
-  let l_level = s_level - 0.0866 - 0.000297*tcv
 
-  * End of the window and emptying, from the S level. The step at the end of an L window differed
-  * from it by under 2 uV at typical, 0 to 70 C, so the model takes this one for both.
+  * End of the window, from the S level. The step at the end of an L window differed from it by
+  * under 2 uV at typical, 0 to 70 C, so the model takes this one for both.
+  * The emptied level is taken at the first point only and stands for all of them. It was 0.02 to
+  * 0.12 uV at every corner from 0 to 70 C, which moves a reading by under 0.001 C, and the
+  * emptying is half of the transient's time steps.
   alter vgrid dc=$&const.s_level
-  tran 10n 4u 0 100n
+  if $k = 0
+    tran 10n 4u 0 100n
+  else
+    tran 10n 2u 0 100n
+  end
   meas tran e0_end find v(xfe.e0) at=0.99u
   meas tran e1_end find v(xfe.e1) at=0.99u
   meas tran e2_end find v(xfe.e2) at=0.99u
@@ -123,17 +153,19 @@ foreach tc $temps
   meas tran e1_held find v(xfe.e1) at=1.9u
   meas tran e2_held find v(xfe.e2) at=1.9u
   meas tran e3_held find v(xfe.e3) at=1.9u
-  meas tran z0 find v(xfe.e0) at=3.9u
-  meas tran z1 find v(xfe.e1) at=3.9u
-  meas tran z2 find v(xfe.e2) at=3.9u
-  meas tran z3 find v(xfe.e3) at=3.9u
   let shift0 = e0_held - e0_end
   let shift1 = e1_held - e1_end
   let shift2 = e2_held - e2_end
   let shift3 = e3_held - e3_end
-  let z_mean = (z0 + z1 + z2 + z3)/4
   echo "point $k hold_shift_s_v $&shift0 $&shift1 $&shift2 $&shift3"
-  echo "point $k z_residue_v $&z_mean"
+  if $k = 0
+    meas tran z0 find v(xfe.e0) at=3.9u
+    meas tran z1 find v(xfe.e1) at=3.9u
+    meas tran z2 find v(xfe.e2) at=3.9u
+    meas tran z3 find v(xfe.e3) at=3.9u
+    let z_mean = (z0 + z1 + z2 + z3)/4
+    echo "point $k z_residue_v $&z_mean"
+  end
   setplot const
   let next_point = $k + 1
   set k = "$&next_point"

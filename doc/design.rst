@@ -43,7 +43,10 @@ voltage at fast and 70 °C each. The stacked thin switches of release 0.1 leaked
 node, so the first OTA's offset, which splits the two nodes, and the common mode that they reach
 left a leakage offset that the calibration cannot follow over temperature. Both buses carry two
 units in every cycle and in both modes, so the bus switches' charge at turn-off is the same every
-cycle and part of the loop's own offset.
+cycle and part of the loop's own offset. Every transfer charges both buses from ground to the summing
+nodes' common mode, which rises to 60 to 90 mV over a conversion, so the two buses must carry the
+same wiring capacitance. 4.7 fF between them cost 0.0006 to 0.001 in the loop's μ on the extracted
+core (the failure note "Whole-loop μ below the front-end's on the extracted core").
 
 ============  ==================  ======================  ==================
 mode          bs                  A pair (P, N)           B pair (P, N)
@@ -204,7 +207,9 @@ between the rows, and its Cs above both. A reservoir unit of the VB capacitor si
 pitch on each side of the four units, so every unit has the same neighbours, and the other two
 reservoir units sit at the ends. The shared logic and the tsh delay are on the left, and the
 transfer buses with their thick switches and holds are on the right, beside the seam, drawn
-mirror-symmetric for sum1+ and sum1−. The quiet nodes (the buses, the summing nodes, the short's
+mirror-symmetric for sum1+ and sum1−. bus_n reaches the far switch of that column, so bus_p's track
+is drawn on past its last drop to the same length, and 6.8 µm further for bus_n's longer drops,
+which brings the extracted buses to 39.61 and 39.63 fF. The quiet nodes (the buses, the summing nodes, the short's
 centre, VB, vcm, each emitter and each base) run between vss or vdd tracks, because a switched line
 beside them moved the slope by 1.7 % and the emptied unit's charge by 52 mV in the first drawings
 (the failure notes on base coupling and transfer coupling). The local logic is kit cells
@@ -283,17 +288,19 @@ with the base low and takes its capacitance, the step at the window's end and th
 OTAs' gain and unity-gain frequency and, for model_res only, the noise, and ``model_cmp`` finds the
 comparator's offset by bisection. At tt the window integration gives VBE(t) and ΔVBE within 0.1 mV
 and 0.02 mV of fe_slope at 0 and 70 °C (block_params and fe_slope at tt, 2026-12-22). The model
-leaves out the charge errors of the transfer itself, an offset of every cycle and the emptied
-unit's charge, which put the extracted loop 0.0012 below its own front-end (see the failure note
-"Whole-loop μ below the front-end's on the extracted core"), so model_agree reads 0.0012 at tt.
+leaves out the summing nodes' common mode and what the transfer draws with it. With the buses
+balanced, that leaves about 0.2 mV on each x1 step, and model_agree reads 0.00059 at tt
+(``signoff sim signoff/saat.toml loop64 --corner tt``, 2026-12-22).
 
 The start-up calibration removes an offset charge that is constant over temperature, rescaled by
 VBE(t). The first OTA's offset is not quite constant: at tt the seed-1 offset moved from −2.19 mV
 at 0 °C to −2.27 mV at 70 °C, and 0.08 mV left in a reading is 0.13 °C. Over 20 seeds the
 calibration residue reached about 1.1 °C at 3σ at tt and slow (``signoff sim signoff/saat.toml
-model_cal``, 2026-12-22) against the row's 0.2 °C, so cal_residual is open. Following such a drift
-needs the first OTA's offset cancelled in the loop itself, by chopping or by sampling the bottom
-plates against the summing nodes, which is a change to the analog blocks.
+model_cal``, 2026-12-22) against the row's 0.2 °C, so cal_residual is open. Averaged readings and
+a controller correction that scales the stored offset with the temperature step leave 0.5 to 1.0 °C
+(the failure note "Offset left after the start-up calibration"). Following such a drift needs the
+first OTA's offset cancelled in the loop itself, by chopping or by sampling the bottom plates
+against the summing nodes, which is a change to the analog blocks.
 
 Departures from the plan
 ------------------------

@@ -278,6 +278,10 @@ def draw_shared(floor, upper_y, height):
     return width
 
 
+# bus_p's track beyond its first drop, from the extracted buses: 38.3 fF against bus_n's 39.6 fF
+# with the two tracks equally long, at 0.19 fF a micrometre
+BUS_P_EXTRA = 6.8
+
 SEAM_STUBS = [("vss", 0.5, 1.5), ("vdd", 2.5, 3.5), ("vcm", 4.75, 5.25), ("sum1p", 6.75, 7.25), ("sum1n", 8.75, 9.25)]
 
 # The quiet nodes (the buses, the summing nodes, the short's centre, VB, vcm, each emitter and each
@@ -412,6 +416,14 @@ def build():
     draw_unit(trial_unit, 100.0, 110.0)
     draw_shared(trial_top, 100.0, 110.0)
     tracks, local_spans, global_spans, counts = allocate(trial_unit, trial_top)
+
+    # Each bus is charged from ground to the summing nodes' common mode at every transfer, so a
+    # difference in their wiring capacitance is an offset charge that grows with that common mode.
+    # bus_p therefore runs on past its last drop, as far as bus_n, and BUS_P_EXTRA beyond its first
+    # for bus_n's longer drops and closer bottom plates.
+    lo_p, hi_p = global_spans[("bus_p", "lower")]
+    lo_n, hi_n = global_spans[("bus_n", "lower")]
+    global_spans[("bus_p", "lower")] = (lo_p - BUS_P_EXTRA, max(hi_p, lo_p + hi_n - lo_n))
     upper_first = snap(FIRST_TRACK + TRACK_PITCH * counts["lower"] + CHANNEL_GAP)
     upper_y = snap(upper_first + TRACK_PITCH * (counts["upper"] - 1) + 0.75)
     top_first = snap(upper_y + 4.6)

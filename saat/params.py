@@ -1,4 +1,4 @@
-"""The model's parameters from the block benches, at one corner and seed, in one ngspice session.
+"""The model's parameters from the block benches, at one corner and seed, in three ngspice sessions in turn.
 
 As a bench of its own (block_params) it also prints the front-end that the parameters predict at the
 run's temperature, to set beside fe_slope at the same corner.
@@ -58,6 +58,14 @@ def check_diode(v, i, temp):
         raise ValueError(f"at {temp} C the emitter's ideality is {ideality.min():.3f} to {ideality.max():.3f}")
 
 
+def check_ota(figures, name, temp):
+    """An OTA whose operating point is not the working one has no gain, and its UGF was never found."""
+    if not figures["gain"] > 100:
+        raise ValueError(f"at {temp} C the {name} OTA's gain is {figures['gain']:g}, so its operating point is wrong")
+    if not figures["ugf_hz"] > 0:
+        raise ValueError(f"at {temp} C the {name} OTA's gain never crossed one")
+
+
 def values_of(text, k, name, count):
     """The numbers that the deck echoed for one point and name."""
     found = [line for point, key, line in POINT_LINE.findall(text) if int(point) == k and key == name]
@@ -75,14 +83,17 @@ def measure(folder, temps, noise=False):
     temps = [float(t) for t in temps]
     vdd = float(os.environ["SIGNOFF_VDD"])
     runs.link(folder, "cells", runs.ROOT / "cells")
-    started = {}
+    # One session at a time: signoff gives each command one core, and three sessions side by side
+    # in every model run starved loop64 of its core until it ran out of time.
+    texts = {}
     for name in ("model_params", "model_fe"):
         (folder / f"{name}_run.sp").write_text(deck_for(f"{name}.sp", temps, noise and name == "model_params"))
-        started[name] = runs.start(f"{name}_run.sp", folder, name, copy=False)
-    started["model_cmp"] = runs.start("model_cmp.sp", folder, "model_cmp")
-    texts = {name: runs.finish(*run, name, folder) for name, run in started.items()}
+        texts[name] = runs.finish(*runs.start(f"{name}_run.sp", folder, name, copy=False), name, folder)
+    texts["model_cmp"] = runs.finish(*runs.start("model_cmp.sp", folder, "model_cmp"), "model_cmp", folder)
     text = texts["model_params"] + texts["model_fe"]
     cmp_offset = runs.printed(texts["model_cmp"], "offset_v")
+    # model_fe empties the units at its first point only
+    z_residue = values_of(text, 0, "z_residue_v", 1)[0]
 
     points = []
     for k, temp in enumerate(temps):
@@ -98,17 +109,21 @@ def measure(folder, temps, noise=False):
             check_diode(v, i, temp)
             units.append({"v": v, "i": i, "c_node_f": c_node[u], "cs_f": CS, "precharge_v": vdd,
                           "hold_shift_s_v": shift_s[u], "hold_shift_l_v": shift_s[u]})
+        ota1 = {"offset_v": values_of(text, k, "ota1_offset_v", 1)[0],
+                "gain": values_of(text, k, "ota1_gain", 1)[0],
+                "ugf_hz": values_of(text, k, "ota1_ugf_hz", 1)[0],
+                "noise_v2": values_of(text, k, "ota1_noise_v2", 1)[0]}
+        ota2 = {"gain": values_of(text, k, "ota2_gain", 1)[0],
+                "ugf_hz": values_of(text, k, "ota2_ugf_hz", 1)[0]}
+        check_ota(ota1, "first", temp)
+        check_ota(ota2, "second", temp)
         points.append({
             "temp_c": temp,
-            "z_residue_v": values_of(text, k, "z_residue_v", 1)[0],
+            "z_residue_v": z_residue,
             "sum_leak_a": values_of(text, k, "sum_leak_a", 1)[0],
             "cmp_offset_v": cmp_offset,
-            "ota1": {"offset_v": values_of(text, k, "ota1_offset_v", 1)[0],
-                     "gain": values_of(text, k, "ota1_gain", 1)[0],
-                     "ugf_hz": values_of(text, k, "ota1_ugf_hz", 1)[0],
-                     "noise_v2": values_of(text, k, "ota1_noise_v2", 1)[0]},
-            "ota2": {"gain": values_of(text, k, "ota2_gain", 1)[0],
-                     "ugf_hz": values_of(text, k, "ota2_ugf_hz", 1)[0]},
+            "ota1": ota1,
+            "ota2": ota2,
             "units": units,
         })
     return {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "seed": os.environ.get("SIGNOFF_SEED", "?"),

@@ -53,3 +53,13 @@ def test_decks_take_the_temperature_points_and_the_noise_switch():
     assert "set with_noise = 0" in params.deck_for("model_params.sp", [35.0])
     with pytest.raises(ValueError):
         params.deck_for("model_fe.sp", [35.0], noise=True)
+
+
+def test_an_ota_off_its_working_point_is_refused():
+    params.check_ota({"gain": 4023.0, "ugf_hz": 9.6e5}, "first", 35.0)
+    with pytest.raises(ValueError, match="operating point"):
+        params.check_ota({"gain": 0.7, "ugf_hz": 9.6e5}, "first", 35.0)
+    with pytest.raises(ValueError, match="operating point"):
+        params.check_ota({"gain": float("nan"), "ugf_hz": 9.6e5}, "second", 0.0)
+    with pytest.raises(ValueError, match="crossed one"):
+        params.check_ota({"gain": 6547.0, "ugf_hz": 0.0}, "second", 70.0)
