@@ -6,35 +6,36 @@ CPU time of the benches
 
 The table gives the CPU seconds that the command benches printed (cpu_s, their own ngspice, model,
 logic and flow runs together) in the ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-8467238 (2026-12-22), with the four configurations side by side on 8 cores (``make cputime`` sums
-them). The whole of ``.ci/run`` took 43 minutes 22 s of wall time and 294 CPU-minutes (user and
-system time of its process tree, from ``/usr/bin/time``). The benches below printed 241
-CPU-minutes of it, and the rest, about 53, went to the decks of release 0.2 (whose own table, from
-its run on commit 085b175, is in the history of this note), the build and the unit tests.
+bbcd024 (2026-12-22), with the four configurations side by side on 8 cores (``make cputime`` sums
+them). The whole of ``.ci/run`` took 38 minutes 48 s of wall time and 214 CPU-minutes (user and
+system time of its process tree, from ``/usr/bin/time``). The command benches printed 163
+CPU-minutes of it. The rest went to the decks, of which int1_settle on the extracted core took about
+45 minutes of analysis time over its six runs (three in saat.toml and three in saat_core.toml), and
+to the build and the unit tests. The run of 8467238 is set beside it.
 
-This misses the budget of 180 CPU-minutes and 40 minutes on 8 cores, so the CI run would not fit a
-two-core machine within 120 minutes. The model benches take most of the increase: each model run
-measures its parameters in three ngspice sessions at two or three temperatures, 12 to 40 CPU-seconds
-at slow, against the architecture's 10 s. The first attempts removed what did not move a figure (the
-L-window transient, one bisection step of the comparator, the noise run outside model_res) and
-settled the sweeps' convergence at slow, which had cost up to 240 s a run. Merging the sessions saves
-nothing, since the load is per device and a transient on the merged circuit costs more.
+===========  =====  ============  ============  ==================================================
+bench        runs   CPU-seconds   8467238       note
+===========  =====  ============  ============  ==================================================
+loop64       3      5,586         5,295         tt, slow, fast; transistor loop, front-end and model
+model_acc    240    2,691         7,145         20 seeds, 4 temperatures, 3 corners; 11 s a run
+model_cal    60     581           1,294         20 seeds, 3 corners; 10 s a run
+ctrl_flow    1      832           642           stock flow, routing takes most of it
+power        1      88            98            analog deck at tt and the controller's activity run
+model_res    1      5             8             tt
+ctrl_bench   1      not printed   not printed   Verilator, 13 cases, a few seconds
+ctrl_reset   1      not printed   not printed   Icarus, about a second
+===========  =====  ============  ============  ==================================================
 
-===========  =====  ============  =========================================================
-bench        runs   CPU-seconds   note
-===========  =====  ============  =========================================================
-loop64       3      5,295         tt, slow, fast; transistor loop, front-end and the model
-model_acc    240    7,145         20 seeds, 4 temperatures, 3 corners; 30 s a run on average
-model_cal    60     1,294         20 seeds, 3 corners; 22 s a run on average
-ctrl_flow    1      642           stock flow, routing takes most of it
-power        1      98            analog deck at tt and the controller's activity run
-model_res    1      8             tt
-ctrl_bench   1      about 5       not printed; Verilator, 13 cases
-ctrl_reset   1      about 1       not printed; Icarus
-===========  =====  ============  =========================================================
+The model runs fell from 30 to 11 CPU-seconds. Each measures its parameters in three ngspice
+sessions, and ngspice in HSPICE mode solves every point of a DC sweep from scratch, so starting
+guesses on a few nodes, a coarser sweep away from the window levels, one operating point for the
+offset and the AC run, and the emptied level at the first temperature only took most of the time
+away. The sessions now run one after another and niced, since three of them side by side in every
+model run kept loop64 from its core until it ran out of its 40 minutes on a clean clone of 1aff331.
 
-The planted faults reran ctrl_bench, two seeds of model_acc at fast and 70 °C, ota1_ac and LVS of
-the core (30 s of wall time in all).
+This still misses the budget of 180 CPU-minutes by about 34, although the wall time is within the
+40 minutes. loop64 is the largest share, and under the load of the other benches each of its runs
+took 29 to 33 CPU-minutes instead of 26 on a quiet machine, so its time-out is now 60 minutes.
 
 Recorded runs
 -------------
@@ -76,6 +77,12 @@ Summing nodes after 120-cycle conversions at fast (``make sum1-cm``)
    (calibration), with the nodes 0.003 and 0.008 mV apart (no mismatch in this run). sum1_leak holds
    the common mode at the first run's 88 mV, where the net leakage is 5.3 fA at 3σ; at +50 mV it
    read 5.6 fA.
+
+Calibration residue with averaged readings (``make cal-drift``)
+   ``model/cal_drift.py`` on the model_cal runs of the clean-clone CI run of bbcd024 read, at 3σ of
+   20 seeds, 0.95 °C at tt, 0.98 °C at slow and 0.85 °C at fast with eight readings averaged on each
+   side, and 0.60, 0.64 and 0.53 °C with the best drift correction. The failure note "Offset left
+   after the start-up calibration" explains both. It takes about two minutes of one core.
 
 Corner crossings (``make crossings``)
    ``signoff sim signoff/crossings/saat.toml fe_slope ota1_ac ota2_ac int1_settle bias_start cmp

@@ -18,7 +18,7 @@ SPICE subcircuits, and ``saat_ctrl``, the controller in SystemVerilog, hardened 
 .. generated run
 
 Every table and figure below comes from one run of ``signoff run signoff/saat.toml`` on commit
-8467238 (2026-12-22), unless it says otherwise.
+bbcd024 (2026-12-22), unless it says otherwise.
 
 .. end generated run
 
@@ -232,33 +232,33 @@ corner and seed. A dash marks a corner at which the specification does not set t
      - Status
    * - Error after a one-point trim at 35 °C
      - at 0, 20, 50 and 70 °C, 3σ of 20 seeds
-     - −0.691 to 0.964 °C
+     - −0.675 to 0.954 °C
      - −0.638 to 1.09 °C
-     - −0.679 to 0.698 °C
+     - −0.689 to 0.701 °C
      - ±1.5 °C
      - model, extracted blocks
      - met on the schematic
    * - Error after trim, stretch limit
      - at 0, 20, 50 and 70 °C, 3σ of 20 seeds, stretch row
-     - −0.691 to 0.964 °C
+     - −0.675 to 0.954 °C
      - −0.638 to 1.09 °C
-     - −0.679 to 0.698 °C
+     - −0.689 to 0.701 °C
      - ±1 °C
      - model, extracted blocks
      - missed on the schematic (stretch)
    * - Offset left after the start-up calibration
      - 3σ of 20 seeds
-     - −1.14 to 1.02 °C
-     - −1.10 to 1.02 °C
-     - −1.15 to 0.915 °C
+     - −1.16 to 1.03 °C
+     - −1.11 to 1.03 °C
+     - −1.16 to 0.951 °C
      - ±0.2 °C
      - model, extracted blocks
      - missed on the schematic
    * - Shift of the reading from 1.62 to 1.98 V
      - at 35 °C
-     - 0.0117 °C
-     - 0.00476 °C
-     - 0.00165 °C
+     - 0.0118 °C
+     - 0.00500 °C
+     - 0.00195 °C
      - ±0.25 °C
      - transistors, extracted
      - met on the schematic
@@ -285,11 +285,9 @@ corner and seed. A dash marks a corner at which the specification does not set t
 
 These rows are not met in the run, each with its worst figure as signoff printed it:
 
-* 64-cycle μ, model less transistors (``model_agree``): worst 0.001213 at tt, against at least
-  -0.001, at most 0.001 (missed on the schematic).
-* Offset left after the start-up calibration (``cal_residual``): worst -1.1504 °C at fast, 3sigma of
+* Offset left after the start-up calibration (``cal_residual``): worst -1.1612 °C at tt, 3sigma of
   20 samples, against at least -0.2, at most 0.2 (missed on the schematic).
-* Error after trim, stretch limit (``inaccuracy_1c``): worst 1.0919 °C at slow temp=0, 3sigma of 20
+* Error after trim, stretch limit (``inaccuracy_1c``): worst 1.0944 °C at slow temp=0, 3sigma of 20
   samples, against at least -1, at most 1 (missed on the schematic (stretch)).
 
 .. end generated missed
@@ -418,7 +416,7 @@ the words that it found in the run.
      - 80
      - −13
      - 5
-     - −3.00
+     - −3.05
    * - slow
      - 80
      - −81
@@ -428,7 +426,7 @@ the words that it found in the run.
      - 80
      - 65
      - 81
-     - 73.2
+     - 73.3
 
 .. end generated trim
 
@@ -468,17 +466,17 @@ listed here for reviews and for work on the IP.
      - Status
    * - ΔVBE slope from 0 to 70 °C against (k/q)·ln 32
      - at the corner
-     - −0.229 %
-     - −0.524 %
-     - −0.120 %
+     - −0.230 %
+     - −0.523 %
+     - −0.119 %
      - ±3 %
      - transistors, extracted
      - met on the schematic
    * - First integrator settling error in a half-period
      - at the corner
-     - 1.32 µV
-     - 23.6 µV
-     - 0.700 µV
+     - 0.820 µV
+     - 23.7 µV
+     - 0.200 µV
      - ≤ 25 µV
      - transistors, extracted
      - met on the schematic
@@ -540,7 +538,7 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - 64-cycle μ less the front-end's μ, typical
      - at the corner
-     - −0.00120
+     - −0.000581
      - –
      - –
      - ±0.002
@@ -548,20 +546,20 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - 64-cycle μ less the front-end's μ
      - at the corner
-     - −0.00120
-     - −0.000766
-     - −0.00187
+     - −0.000581
+     - −0.000396
+     - −0.000874
      - ±0.002
      - transistors, extracted
      - met on the schematic
    * - 64-cycle μ, model less transistors
      - at the corner
-     - 0.00121
+     - 0.000588
      - –
      - –
      - ±0.001
      - model against transistors, extracted
-     - missed on the schematic
+     - met on the schematic
    * - Controller bench around the model, failures
      - one run, no corner
      - 0
@@ -652,7 +650,7 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - A unit's Cs against the mean of four
      - 3σ of 20 seeds
-     - −0.0621 to 0.0609 %
+     - −0.0807 to 0.0423 %
      - –
      - –
      - ±0.44 %

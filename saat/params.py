@@ -88,8 +88,10 @@ def measure(folder, temps, noise=False):
     texts = {}
     for name in ("model_params", "model_fe"):
         (folder / f"{name}_run.sp").write_text(deck_for(f"{name}.sp", temps, noise and name == "model_params"))
-        texts[name] = runs.finish(*runs.start(f"{name}_run.sp", folder, name, copy=False), name, folder)
-    texts["model_cmp"] = runs.finish(*runs.start("model_cmp.sp", folder, "model_cmp"), "model_cmp", folder)
+        texts[name] = runs.finish(*runs.start(f"{name}_run.sp", folder, name, copy=False, yielding=True),
+                                  name, folder)
+    texts["model_cmp"] = runs.finish(*runs.start("model_cmp.sp", folder, "model_cmp", yielding=True),
+                                     "model_cmp", folder)
     text = texts["model_params"] + texts["model_fe"]
     cmp_offset = runs.printed(texts["model_cmp"], "offset_v")
     # model_fe empties the units at its first point only

@@ -19,13 +19,19 @@ def run_folder():
     return folder
 
 
-def start(deck, folder, name, copy=True):
-    """Copy benches/<deck> into the run folder, unless it was written there, and start ngspice on it."""
+def start(deck, folder, name, copy=True, yielding=False):
+    """Copy benches/<deck> into the run folder, unless it was written there, and start ngspice on it.
+
+    A yielding run is niced, so that the short model runs give way to loop64's long transistor run,
+    which is the last to finish.
+    """
     if copy:
         shutil.copy(ROOT / "benches" / deck, folder / deck)
     log = open(folder / f"{name}.log", "w")
     # line-buffered, so that progress lines reach the log while the run goes on
     command = ["stdbuf", "-oL", "ngspice", "-b", deck]
+    if yielding:
+        command = ["nice", "-n", "10"] + command
     return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 

@@ -4,7 +4,8 @@ Offset left after the start-up calibration
 model_cal powers the model up at one end of the range, calibrates there and reads at the other end,
 once with the loop's offsets and once without, and takes the worse difference over 45, 50 and 55 %
 duty. The row asks for 0.2 °C at 3σ of 20 seeds. The clean-clone CI runs of 8467238 and 1aff331 read
-−1.15 °C at fast, with tt and slow near 1.1 °C.
+−1.15 °C at fast, with tt and slow near 1.1 °C, and that of bbcd024, with the transfer buses
+balanced, −1.16 °C at tt.
 
 Three remedies have been tried, and none comes near the row.
 
@@ -14,22 +15,22 @@ Three remedies have been tried, and none comes near the row.
    0.2 °C from one conversion to the next even without offsets, because the rotation order and the
    clock phase of the S window change between conversions. Averaging eight corrected readings on each
    side removes that spread, and what is left is the offset that the calibration did not remove:
-   0.95 °C at tt, 0.98 °C at slow and 0.84 °C at fast (``make cal-drift`` on the model parameters of
-   the 1aff331 CI run, 2026-12-22). The spread is not the cause.
+   0.95 °C at tt, 0.98 °C at slow and 0.85 °C at fast (``make cal-drift`` on the model parameters of
+   the bbcd024 CI run, 2026-12-22). The spread is not the cause.
 3. The residue follows the first OTA's offset drift. Over 20 seeds at tt the offset moves by 0.2 to
-   0.3 mV between 0 and 70 °C in the worst seeds (seed 8: −5.09 mV to −4.76 mV, residue −0.57 °C),
-   and the residue runs at about −1.8 °C per millivolt of drift. A controller could scale the stored offset with the
+   0.3 mV between 0 and 70 °C in the worst seeds (seed 8 from −5.09 mV to −4.76 mV), and the residue
+   runs at about −1.8 °C per millivolt of drift. A controller could scale the stored offset with the
    temperature step, offset(T) = offset(Tcal)·(1 + k·(T − Tcal)/70 °C). The same study replaces the
    offset at the read point with what such a correction leaves, for k from 0 to −0.05. The best k
-   leaves 0.61 °C at tt (k = −0.02), 0.64 °C at slow (k = −0.035) and 0.53 °C at fast (k = −0.02),
-   because the drift is not proportional to the offset: the ratio of the 70 °C to the 0 °C offset
+   leaves 0.60 °C at tt (k = −0.02), 0.64 °C at slow (k = −0.035) and 0.53 °C at fast (k = −0.02),
+   because the drift is not proportional to the offset. The ratio of the 70 °C to the 0 °C offset
    runs from 0.93 to 1.04, and seed 6 (0.46 mV at 0 °C) reads 1.44.
 
-We expect the drift to come from the current mismatch of the OTA's sinks and top sources. Referred to the input
-through a pair in weak inversion, it scales with the thermal voltage and grows by about 26 % from 0
-to 70 °C, while the pair's own threshold mismatch barely moves. The 20 seeds at tt drift by 0.16 mV
-rms out of a 4.4 mV rms offset, which fits a load share of about 0.6 mV rms. Bringing the residue to 0.2 °C needs about a fourth of
-that drift. Larger sinks alone would need about sixteen times their area, so the remedy is to cancel
-the first OTA's offset inside the loop, by chopping it from cycle to cycle or by sampling the
-bottom plates against the summing nodes. Both change the drawn first integrator and the sequencer, and
-the row stays open until that is built.
+We expect the drift to come from the current mismatch of the OTA's sinks and top sources. Referred
+to the input through a pair in weak inversion, it scales with the thermal voltage and grows by about
+26 % from 0 to 70 °C, while the pair's own threshold mismatch barely moves. The 20 seeds at tt drift
+by 0.16 mV rms out of a 4.4 mV rms offset, which fits a load share of about 0.6 mV rms. Bringing the
+residue to 0.2 °C needs about a fourth of that drift. Larger sinks alone would need about sixteen
+times their area, so the remedy is to cancel the first OTA's offset inside the loop, by chopping it
+from cycle to cycle or by sampling the bottom plates against the summing nodes. Both change the
+drawn first integrator and the sequencer, and the row stays open until that is built.

@@ -36,8 +36,8 @@ Fix
 
 bus_p now runs as far as bus_n, plus 6.8 µm for bus_n's longer drops and its closer coupling to the
 bottom plates, which brings the extracted buses to 39.61 and 39.63 fF. With it loop64 reads
-−0.00058 at tt, −0.00040 at slow and −0.00087 at fast, and model_agree 0.00059 at tt (``signoff sim
-signoff/saat.toml loop64`` at each corner on the working tree, 2026-12-22). About 0.2 mV of the step
+−0.00058 at tt, −0.00040 at slow and −0.00087 at fast, and model_agree 0.00059 at tt (the
+clean-clone CI run of bbcd024, 2026-12-22). About 0.2 mV of the step
 error does not follow the common mode and is still not modelled.
 
 Two earlier remedies were tried and dropped. A half-size thick dummy on each transfer bus, clocked

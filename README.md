@@ -35,7 +35,7 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
-a clean clone of commit 8467238 (2026-12-22), which took 43 minutes and 294 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
+a clean clone of commit bbcd024 (2026-12-22), which took 39 minutes and 214 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
 35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
 worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
 bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
@@ -45,8 +45,8 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 |---|---|---|---|---|---|
 | ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.52 % | slow | extracted | saat |
 | ΔVBE slope, the front-end alone | ±3 % | −0.50 % | slow | extracted | saat_fe |
-| first integrator settling in a half-period | 25 µV | 23.6 µV | slow | extracted | saat |
-| first integrator settling, the core alone | 25 µV | 19.4 µV | slow | extracted | saat_core |
+| first integrator settling in a half-period | 25 µV | 23.7 µV | slow | extracted | saat |
+| first integrator settling, the core alone | 25 µV | 19.2 µV | slow | extracted | saat_core |
 | shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | 0.012 °C | tt | extracted | saat |
 | OTA1 DC gain, full load | ≥ 65 dB | 73.5 dB | slow | extracted | saat |
 | OTA1 phase margin, integrate / smaller of integrate and hold | ≥ 60° | 96.0° / 77.3° | fast | extracted | saat |
@@ -56,15 +56,15 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 | OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 81.2° / 78.4° | fast / slow | extracted | saat |
 | bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C | schematic | saat |
 | power at 1.8 V, 35 °C, logic included (controller from the kit's Liberty) | ≤ 4 µW | 2.27 µW | tt | extracted | saat |
-| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.00120 | tt | extracted | saat |
-| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.00187 | fast | extracted | saat |
+| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.00058 | tt | extracted | saat |
+| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.00087 | fast | extracted | saat |
 | first OTA offset, 3σ of 20 seeds | ±55 mV | −12.4 mV | tt | extracted | saat |
 | net summing-node leakage, 3σ of 20 seeds | ±100 fA | 5.3 fA | fast | extracted | saat |
-| unit VBE(t), ΔVBE and Cs less the mean of four, 3σ of 20 seeds | ±2.6 mV, ±2.6 mV, ±0.44 % | −1.23 mV, −0.24 mV, −0.062 % | tt | extracted | saat |
+| unit VBE(t), ΔVBE and Cs less the mean of four, 3σ of 20 seeds | ±2.6 mV, ±2.6 mV, ±0.44 % | −1.23 mV, −0.24 mV, −0.081 % | tt | extracted | saat |
 | comparator offset, 3σ of 20 seeds | ±100 mV | 26.6 mV | tt | schematic | saat |
 | smallest comparator input resolved | ≤ 1 mV | 100 µV | every corner | schematic | saat |
-| 64-cycle μ, model less transistors | ±0.001 | 0.00121 (missed) | tt | model, extracted | saat |
-| offset left after the start-up calibration, 3σ of 20 seeds | ±0.2 °C | −1.15 °C (missed) | fast | model | saat |
+| 64-cycle μ, model less transistors | ±0.001 | 0.00059 | tt | model, extracted | saat |
+| offset left after the start-up calibration, 3σ of 20 seeds | ±0.2 °C | −1.16 °C (missed) | tt | model | saat |
 | error after a trim at 35 °C, 0 to 70 °C, 3σ of 20 seeds | ±1.5 °C (stretch ±1.0 °C) | 1.09 °C | slow, 0 °C | model | saat |
 | resolution of a 100 ms conversion (stretch, noise an estimate) | ≤ 50 mK | 29.3 mK | tt | model | saat |
 | controller bench failures / unknown bits after reset | 0 / 0 | 0 / 0 | | logic | saat |
@@ -74,12 +74,12 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 The drawn cells are clean in DRC (KLayout and Magic) and LVS, and their own configurations end in
 SIGNOFF PASS. The planted faults (a crossed OTA input pair, the core's cells drawn 0.1 µm apart, an
 off-by-one in the controller's CoI weight and a low-Vt switch onto a summing node) are caught.
-saat.toml ends in SIGNOFF OPEN on two rows, both listed in `signoff/pending` with their cause: the
-model leaves out the transfer's own charge errors, so it reads 0.0012 above the transistor loop,
-and the first OTA's offset drifts with temperature more than one start-up calibration can follow.
-The controller's share of the power comes from the kit's Liberty with gate-level activity rather
-than from transistors, and the CI run takes 294 CPU-minutes against a budget of 180 (see "CPU time
-and recorded runs").
+saat.toml ends in SIGNOFF OPEN on one row, listed in `signoff/pending` with its cause: the first
+OTA's offset drifts with temperature more than one start-up calibration can follow, and three
+attempts recorded in the failure note "Offset left after the start-up calibration" leave 0.5 °C or
+more. The controller's share of the power comes from the kit's Liberty with gate-level activity
+rather than from transistors, and the CI run takes 214 CPU-minutes against a budget of 180 (see
+"CPU time and recorded runs").
 
 ## Getting started
 
@@ -98,14 +98,16 @@ make test    # builds everything, runs the unit tests and signoff run on every c
 cycles of the whole modulator in transistors, with the drawn core extracted) and prints a progress
 line every eight cycles. It ends with the decoded μ (`mu_loop`), the front-end's own μ at the same
 supply and temperature (`mu_front`) and their difference (`mu_err`), and it succeeds when signoff
-finds the row loop_typ met; the same run prints the model's μ for the row model_agree. `make test` takes about 45 minutes on 8 cores and ends with the list of open
+finds the row loop_typ met; the same run prints the model's μ for the row model_agree. `make test` takes about 40 minutes on 8 cores and ends with the list of open
 items.
 
 Runs that are too long for CI are make targets whose results are recorded in the note "CPU time and
 recorded runs" in `doc/`: `make duty45` (ΔVBE slope at 45 % clock duty), `make leakage` (switch
 leakage at the fast corner), `make powerup` (power-up at the slow corner), `make sum1-cm` (the
-summing nodes after 120-cycle conversions at fast) and `make crossings` (each block's shortest bench
-at the crossings of the supply, temperature and process ranges).
+summing nodes after 120-cycle conversions at fast), `make cal-drift` (the calibration residue of a
+sign-off run's model_cal seeds with averaged readings and with a drift correction) and `make
+crossings` (each block's shortest bench at the crossings of the supply, temperature and process
+ranges).
 
 ## Files
 
