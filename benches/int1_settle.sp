@@ -14,8 +14,9 @@
 * Cycle 0 is normal with bs = 0 (units 0 and 2 in S, 1 and 3 in L), cycle 1 is calibration with
 * bs = 0 (unit 3 in Z) and cycle 2 calibration with bs = 1 (unit 2 in Z). The transfers start in
 * slots 35, 74 and 113, and the run ends with slot 117. The second run halves the step limit.
-* A 2 us step limit read the extracted core's slow tail at less than half its size (9 uV against
-* 20 uV with 0.5 us and 0.25 us), so the first run is held to 0.5 us.
+* The step limit sets the slow tail's size. At slow on the extracted core 2 us read 9 uV, 0.5 us
+* 23.7 uV, 0.25 us 24.8 uV, 0.125 us 25.09 uV and 0.0625 us 25.06 uV, so the first run is held to
+* 0.125 us.
 .param th = {1/65536}
 .param tlead = 62u
 .param tedge = 1n
@@ -145,7 +146,7 @@ let settled = vector(3)
 let before = vector(3)
 let settle = vector(2)
 let run = 0
-foreach tmax 0.5u 0.25u
+foreach tmax 0.125u 0.0625u
   tran 100n $&tstop 0 $tmax
   let x1 = v(x1p) - v(x1n)
   let c = 0

@@ -89,7 +89,9 @@ Corner crossings (``make crossings``)
    --corner C --samples 0`` ran each block's shortest bench at four corners that the specification's
    ranges allow beside tt, slow and fast. Every row held at every crossing. Two of the int1_settle
    runs used the bench's earlier step limits (2 and 1 µs) and were run again at 0.5 and 0.25 µs; the
-   table gives the rerun.
+   table gives the rerun. The bench now runs at 0.125 µs, which read 1.4 µV more than 0.5 µs at slow
+   (the failure note "First integrator settling read with too coarse a step"), and the crossings
+   were not run again with it.
 
    =================  ==========  =========  ==========  ===========
    row                slow_hv     fast_lv    slow_lowrc  fast_highrc

@@ -282,16 +282,16 @@ kT/C of four samples and the first OTA's integrated noise as a seeded Gaussian c
 estimate, since ngspice's devices are silent in a transient.
 
 Every parameter comes from block runs made in the same command, at the run's corner and seed and at
-each temperature point that the run needs (``saat/params.py``), in three ngspice sessions one
-after another. ``model_fe`` sweeps each emitter with the base low and takes its capacitance and the
-step at the window's end, and the emptied level at the first point only, since it stays below
-0.2 µV everywhere. ``model_params`` takes the first OTA's offset and the summing nodes' net leakage in hold, both
-OTAs' gain and unity-gain frequency and, for model_res only, the noise, and ``model_cmp`` finds the
-comparator's offset by bisection. At tt the window integration gives VBE(t) and ΔVBE within 0.1 mV
-and 0.02 mV of fe_slope at 0 and 70 °C (block_params and fe_slope at tt, 2026-12-22). The model
-leaves out the summing nodes' common mode and what the transfer draws with it. With the buses
-balanced, that leaves about 0.2 mV on each x1 step, and model_agree reads 0.00059 at tt
-(the clean-clone CI run of bbcd024, 2026-12-22).
+each temperature point that the run needs (``saat/params.py``), in three ngspice sessions one after
+another. ``model_fe`` sweeps each emitter with the base low and takes its capacitance and the step
+at the window's end, and the emptied level at the first point only, since it stays below 0.2 µV
+everywhere. ``model_params`` takes the first OTA's offset and the summing nodes' net leakage in
+hold, both OTAs' gain and unity-gain frequency and, for model_res only, the noise, and ``model_cmp``
+finds the comparator's offset by bisection. At tt the window integration gives VBE(t) and ΔVBE
+within 0.1 mV and 0.02 mV of fe_slope at 0 and 70 °C (block_params and fe_slope at tt, 2026-12-22).
+The model leaves out the summing nodes' common mode and what the transfer draws with it. With the
+buses balanced, that leaves about 0.2 mV on each x1 step, and model_agree reads 0.00059 at tt (the
+clean-clone CI run of bbcd024, 2026-12-22).
 
 The start-up calibration removes an offset charge that is constant over temperature, rescaled by
 VBE(t). The first OTA's offset is not quite constant: at tt the seed-1 offset moved from −2.19 mV
