@@ -6,36 +6,39 @@ CPU time of the benches
 
 The table gives the CPU seconds that the command benches printed (cpu_s, their own ngspice, model,
 logic and flow runs together) in the ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-bbcd024 (2026-12-22), with the four configurations side by side on 8 cores (``make cputime`` sums
-them). The whole of ``.ci/run`` took 38 minutes 48 s of wall time and 214 CPU-minutes (user and
-system time of its process tree, from ``/usr/bin/time``). The command benches printed 163
+869d612 (2026-12-23), with the four configurations side by side on 8 cores (``make cputime`` sums
+them). The whole of ``.ci/run`` took 33 minutes 43 s of wall time and 211 CPU-minutes (user and
+system time of its process tree, from ``/usr/bin/time``). The command benches printed 144
 CPU-minutes of it. The rest went to the decks, of which int1_settle on the extracted core took about
-45 minutes of analysis time over its six runs (three in saat.toml and three in saat_core.toml), and
+58 minutes of analysis time over its six runs (three in saat.toml and three in saat_core.toml), and
 to the build and the unit tests. The run of 8467238 is set beside it.
 
 ===========  =====  ============  ============  ==================================================
 bench        runs   CPU-seconds   8467238       note
 ===========  =====  ============  ============  ==================================================
-loop64       3      5,586         5,295         tt, slow, fast; transistor loop, front-end and model
-model_acc    240    2,691         7,145         20 seeds, 4 temperatures, 3 corners; 11 s a run
-model_cal    60     581           1,294         20 seeds, 3 corners; 10 s a run
-ctrl_flow    1      832           642           stock flow, routing takes most of it
-power        1      88            98            analog deck at tt and the controller's activity run
+loop64       3      4,880         5,295         tt, slow, fast; transistor loop, front-end and model
+model_acc    240    2,361         7,145         20 seeds, 4 temperatures, 3 corners; 10 s a run
+model_cal    60     588           1,294         20 seeds, 3 corners; 10 s a run
+ctrl_flow    1      741           642           stock flow, routing takes most of it
+power        1      79            98            analog deck at tt and the controller's activity run
 model_res    1      5             8             tt
 ctrl_bench   1      not printed   not printed   Verilator, 13 cases, a few seconds
 ctrl_reset   1      not printed   not printed   Icarus, about a second
 ===========  =====  ============  ============  ==================================================
 
-The model runs fell from 30 to 11 CPU-seconds. Each measures its parameters in three ngspice
+The model runs fell from 30 to 10 CPU-seconds. Each measures its parameters in three ngspice
 sessions, and ngspice in HSPICE mode solves every point of a DC sweep from scratch, so starting
 guesses on a few nodes, a coarser sweep away from the window levels, one operating point for the
 offset and the AC run, and the emptied level at the first temperature only took most of the time
 away. The sessions now run one after another and niced, since three of them side by side in every
 model run kept loop64 from its core until it ran out of its 40 minutes on a clean clone of 1aff331.
+Under the load of the other benches a loop64 run still takes 27 to 33 CPU-minutes instead of 26 on a
+quiet machine, so its time-out is now 60 minutes.
 
-This still misses the budget of 180 CPU-minutes by about 34, although the wall time is within the
-40 minutes. loop64 is the largest share, and under the load of the other benches each of its runs
-took 29 to 33 CPU-minutes instead of 26 on a quiet machine, so its time-out is now 60 minutes.
+This still misses the budget of 180 CPU-minutes by about 31, although the wall time is within the 40
+minutes. The clean-clone runs of the commits before it took 214 CPU-minutes (bbcd024, int1_settle
+at its former 0.5 µs step and the model runs side by side with loop64) and 197 (fb4cac6, the step
+unchanged). loop64 is the largest share, then int1_settle and the model runs.
 
 Recorded runs
 -------------

@@ -18,7 +18,7 @@ SPICE subcircuits, and ``saat_ctrl``, the controller in SystemVerilog, hardened 
 .. generated run
 
 Every table and figure below comes from one run of ``signoff run signoff/saat.toml`` on commit
-bbcd024 (2026-12-22), unless it says otherwise.
+869d612 (2026-12-23), unless it says otherwise.
 
 .. end generated run
 
@@ -285,6 +285,8 @@ corner and seed. A dash marks a corner at which the specification does not set t
 
 These rows are not met in the run, each with its worst figure as signoff printed it:
 
+* First integrator settling error in a half-period (``int1_settle``): worst 25.09 µV at slow,
+  against at most 25 (missed on the schematic).
 * Offset left after the start-up calibration (``cal_residual``): worst -1.1612 °C at tt, 3sigma of
   20 samples, against at least -0.2, at most 0.2 (missed on the schematic).
 * Error after trim, stretch limit (``inaccuracy_1c``): worst 1.0944 °C at slow temp=0, 3sigma of 20
@@ -474,12 +476,12 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - First integrator settling error in a half-period
      - at the corner
-     - 0.820 µV
-     - 23.7 µV
-     - 0.200 µV
+     - 0.850 µV
+     - 25.1 µV
+     - 0.100 µV
      - ≤ 25 µV
      - transistors, extracted
-     - met on the schematic
+     - missed on the schematic
    * - First OTA DC gain, full load
      - at the corner
      - 74.7 dB

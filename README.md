@@ -35,7 +35,7 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
-a clean clone of commit bbcd024 (2026-12-22), which took 39 minutes and 214 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
+a clean clone of commit 869d612 (2026-12-23), which took 34 minutes and 211 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
 35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
 worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
 bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
@@ -45,8 +45,8 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 |---|---|---|---|---|---|
 | ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.52 % | slow | extracted | saat |
 | ΔVBE slope, the front-end alone | ±3 % | −0.50 % | slow | extracted | saat_fe |
-| first integrator settling in a half-period | 25 µV | 23.7 µV | slow | extracted | saat |
-| first integrator settling, the core alone | 25 µV | 19.2 µV | slow | extracted | saat_core |
+| first integrator settling in a half-period | 25 µV | 25.09 µV (missed) | slow | extracted | saat |
+| first integrator settling, the core alone | 25 µV | 20.4 µV | slow | extracted | saat_core |
 | shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | 0.012 °C | tt | extracted | saat |
 | OTA1 DC gain, full load | ≥ 65 dB | 73.5 dB | slow | extracted | saat |
 | OTA1 phase margin, integrate / smaller of integrate and hold | ≥ 60° | 96.0° / 77.3° | fast | extracted | saat |
@@ -74,12 +74,14 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 The drawn cells are clean in DRC (KLayout and Magic) and LVS, and their own configurations end in
 SIGNOFF PASS. The planted faults (a crossed OTA input pair, the core's cells drawn 0.1 µm apart, an
 off-by-one in the controller's CoI weight and a low-Vt switch onto a summing node) are caught.
-saat.toml ends in SIGNOFF OPEN on one row, listed in `signoff/pending` with its cause: the first
-OTA's offset drifts with temperature more than one start-up calibration can follow, and three
+saat.toml ends in SIGNOFF OPEN on two rows, both listed in `signoff/pending` with their cause. The
+first OTA's offset drifts with temperature more than one start-up calibration can follow, and three
 attempts recorded in the failure note "Offset left after the start-up calibration" leave 0.5 °C or
-more. The controller's share of the power comes from the kit's Liberty with gate-level activity
-rather than from transistors, and the CI run takes 214 CPU-minutes against a budget of 180 (see
-"CPU time and recorded runs").
+more. The first integrator's settling misses its row at slow by 0.09 µV, with the second
+integrator's load, once the bench's step limit is fine enough to settle the figure (the failure note
+"First integrator settling read with too coarse a step"). The controller's share of the power comes
+from the kit's Liberty with gate-level activity rather than from transistors, and the CI run takes
+211 CPU-minutes against a budget of 180 (see "CPU time and recorded runs").
 
 ## Getting started
 
