@@ -5,7 +5,9 @@
 .include ../cells/saat_ota.spice
 .include ../cells/saat_sc2.spice
 .include ../cells/saat_bias.spice
-.options reltol=1e-5
+* KLU solves this transient-only deck in two thirds of Sparse's time, with the same x1 readings to
+* seven digits at slow (KLU is kept out of decks with .noise, which it breaks).
+.options reltol=1e-5 klu
 
 * Both integrators start in reset, and 12 pairs of short CMFB refreshes bring their outputs off
 * the rail where the operating point leaves them. Slot k (a half-period) then starts at tk(k), and
@@ -13,10 +15,11 @@
 * so x1 at the end of the first of them is compared with its settled value at the end of the third.
 * Cycle 0 is normal with bs = 0 (units 0 and 2 in S, 1 and 3 in L), cycle 1 is calibration with
 * bs = 0 (unit 3 in Z) and cycle 2 calibration with bs = 1 (unit 2 in Z). The transfers start in
-* slots 35, 74 and 113, and the run ends with slot 117. The second run halves the step limit.
-* The step limit sets the slow tail's size. At slow on the extracted core 2 us read 9 uV, 0.5 us
-* 23.7 uV, 0.25 us 24.8 uV, 0.125 us 25.09 uV and 0.0625 us 25.06 uV, so the first run is held to
-* 0.125 us.
+* slots 35, 74 and 113, and the run ends with slot 117. The second run doubles the step limit.
+* The step limit sets the slow tail's size. At slow on the extracted core, with the first OTA at
+* 100 nA, 2 us read 9 uV, 0.5 us 23.7 uV, 0.25 us 24.8 uV, 0.125 us 25.09 uV and 0.0625 us
+* 25.06 uV, so the figure's run is held to 0.125 us, and the run at 0.25 us shows how far from
+* settled in the step it is, at half the cost of a run at 0.0625 us.
 .param th = {1/65536}
 .param tlead = 62u
 .param tedge = 1n
@@ -146,7 +149,7 @@ let settled = vector(3)
 let before = vector(3)
 let settle = vector(2)
 let run = 0
-foreach tmax 0.125u 0.0625u
+foreach tmax 0.125u 0.25u
   tran 100n $&tstop 0 $tmax
   let x1 = v(x1p) - v(x1n)
   let c = 0
@@ -179,10 +182,10 @@ let step_normal_v = step[0]
 let step_cal_up_v = step[1]
 let step_cal_down_v = step[2]
 let settle_uv = settle[0]
-let settle_halfstep_uv = settle[1]
+let settle_double_step_uv = settle[1]
 let settle_step_delta_uv = abs(settle[1] - settle[0])
 print step_normal_v step_cal_up_v step_cal_down_v
-print settle_uv settle_halfstep_uv settle_step_delta_uv
+print settle_uv settle_double_step_uv settle_step_delta_uv
 print sum1_cm_v x1_cm_v
 rusage time
 .endc

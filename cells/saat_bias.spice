@@ -37,7 +37,7 @@ xmnm su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 xmns pg su ng vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; injects from pg into ng while su is high
 
 * outputs
-xmo1 ib_ota1 ng vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=4 ad=2.23 as=2.23 pd=15.9 ps=15.9 ; 100 nA, 2.5 x mna because its drain sits near 1.4 V
+xmo1 ib_ota1 ng vss vss sky130_fd_pr__nfet_01v8 w=8.45 l=4 ad=2.45 as=2.45 pd=17.48 ps=17.48 ; 110 nA, 2.75 x mna: at 2.5 x the first integrator settled to 25.1 uV at slow
 xmo2 ib_ota2 ng vss vss sky130_fd_pr__nfet_01v8 w=3.45 l=4 ad=1.0 as=1.0 pd=7.48 ps=7.48 ; 45 nA keeps the second OTA within 0.3 uA, scaled from mna as mo1 is
 xmvb ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.08 l=4 ad=0.313 as=0.313 pd=2.74 ps=2.74 ; 10 nA, 1/3 of mpb
 

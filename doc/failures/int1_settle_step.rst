@@ -9,8 +9,21 @@ deck with 0.125 µs and 0.0625 µs read 25.09 µV and 25.06 µV, and the core al
 20.40 µV (``signoff sim signoff/saat.toml int1_settle`` and the same on saat_core.toml, 2026-12-22).
 tt and fast stay below 1 µV.
 
-The bench now runs at 0.125 µs and 0.0625 µs, which costs about as much as before, and the row is
-missed at slow by 0.09 µV with the second integrator's load. The error is a slow tail, since a
-single pole at the first OTA's unity-gain frequency and the transfer's feedback factor would leave
-far below a microvolt, and the second integrator's load adds 4.7 µV to it. Where the tail comes from
-is not found yet, and the row stays open in ``signoff/pending`` until it is.
+Attempt 1 ran the bench at 0.125 µs and 0.0625 µs, which cost about as much as before, and the row
+was missed at slow by 0.09 µV with the second integrator's load. The note said then that a single
+pole at the first OTA's unity-gain frequency would leave far below a microvolt, so that a slow tail
+had to set the error. The error is in fact proportional to the step: 4.8 µV for the 87 mV normal
+step and 23.6 and 25.1 µV for the 0.31 V calibration steps at slow, so the step does not settle for
+the 14 to 18 time constants that the configurations' comments claimed.
+
+Attempt 2 raised the first OTA's bias from 100 to 110 nA (``xmo1`` in saat_bias, 2.5 to 2.75 times
+the core's unit), which raises its tail and branch currents by as much. At slow with the second
+integrator's load the error fell from 25.09 to 12.66 µV (``signoff sim signoff/saat.toml
+int1_settle --corner slow``, 2026-12-23), so 10 % more current halves it, and the row is met. The
+first OTA drew 0.74 instead of 0.67 µA in ota1_ac at tt, about 0.12 µW more at 1.8 V; its gain
+rose from 74.7 to 75.0 dB and its smaller phase margin fell from 78.3 to 77.5° there.
+
+The bench now takes its figure at 0.125 µs and checks it against a run at 0.25 µs, which costs half
+as much as one at 0.0625 µs: at slow they read 12.66 and 12.52 µV. Both runs, and loop64, now use
+ngspice's KLU solver, which read the same x1 to seven digits as Sparse at slow in two thirds of its
+time; KLU stays out of decks with ``.noise``.
