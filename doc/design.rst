@@ -70,6 +70,10 @@ its output is the second integrator's state plus x1. The StrongARM comparator ``
 at h4, and an SR latch holds bs. Every capacitor has its bottom plate, the one with the larger
 parasitic to the substrate, on the driven side: Cint1, Cint2 and Cff on the OTA outputs and x1, Cs2
 on the side that meets x1 and vcm, and the CMFB's capacitors on the outputs and on vcm.
+``saat_bias`` feeds the first OTA 110 nA (a 275 nA tail) and the second 45 nA. At 100 nA the first
+integrator settled the 0.31 V calibration step to 25.1 µV at slow, past the row's 25 µV, and 10 %
+more current halves that (the failure note "First integrator settling read with too coarse a
+step").
 
 The CMFB refreshes twice a cycle, in hold (cm_a at h8 and h16, cm_b at h10 and h18). Each refresh
 moves the control voltage by a third of its error, so the start-up wait of eight cycles leaves about

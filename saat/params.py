@@ -84,14 +84,19 @@ def measure(folder, temps, noise=False):
     vdd = float(os.environ["SIGNOFF_VDD"])
     runs.link(folder, "cells", runs.ROOT / "cells")
     # One session at a time: signoff gives each command one core, and three sessions side by side
-    # in every model run starved loop64 of its core until it ran out of time.
+    # in every model run starved loop64 of its core until it ran out of time. Each session is a deck,
+    # with its text where the run's temperatures are written into it.
+    sessions = (("model_params", deck_for("model_params.sp", temps, noise)),
+                ("model_fe", deck_for("model_fe.sp", temps)),
+                ("model_cmp", None))
     texts = {}
-    for name in ("model_params", "model_fe"):
-        (folder / f"{name}_run.sp").write_text(deck_for(f"{name}.sp", temps, noise and name == "model_params"))
-        texts[name] = runs.finish(*runs.start(f"{name}_run.sp", folder, name, copy=False, yielding=True),
+    for name, written in sessions:
+        deck = f"{name}.sp"
+        if written is not None:
+            deck = f"{name}_run.sp"
+            (folder / deck).write_text(written)
+        texts[name] = runs.finish(*runs.start(deck, folder, name, copy=written is None, yielding=True),
                                   name, folder)
-    texts["model_cmp"] = runs.finish(*runs.start("model_cmp.sp", folder, "model_cmp", yielding=True),
-                                     "model_cmp", folder)
     text = texts["model_params"] + texts["model_fe"]
     cmp_offset = runs.printed(texts["model_cmp"], "offset_v")
     # model_fe empties the units at its first point only

@@ -34,3 +34,12 @@ residue to 0.2 °C needs about a fourth of that drift. Larger sinks alone would 
 times their area, so the remedy is to cancel the first OTA's offset inside the loop, by chopping it
 from cycle to cycle or by sampling the bottom plates against the summing nodes. Both change the
 drawn first integrator and the sequencer, and the row stays open until that is built.
+
+A remedy that leaves the analog blocks as drawn is system-level chopping in the controller: every
+other conversion swaps each unit's transfer switches (tp with tn) and uses bs inverted, both for the
+feedback and for the count. The signal charge then changes sign, while the charge that the offset
+leaves, two units on each bus in every cycle, does not, so the offset and its drift enter the two
+conversions with opposite signs and cancel in their mean, at half the reading rate. This is analysis
+only: it has not been built in the controller or the model, nor simulated, and it changes the
+sequence that the architecture sets for the controller, so it is a proposal for the architecture
+rather than a change made in this release.
