@@ -42,5 +42,6 @@ let vcm_v = vcm_end
 echo "start_ratio = $&start_ratio"
 echo "iq_na = $&iq_na"
 echo "vcm_v = $&vcm_v"
+rusage time
 .endc
 .end

@@ -1,7 +1,7 @@
 * saat_fe: shift of 2 dVBE / VBE(t) from 1.62 V to 1.98 V at 35 C
 
-* Junction gmin would add picoamperes to the emitter nodes, see the slope bench.
-.option gmin=1e-15
+* Junction gmin would add picoamperes to the emitter nodes, see the slope bench, which also says why KLU.
+.option gmin=1e-15 klu
 
 * The supply is swept here, so the drive keeps the corner's level and its buffers restore
 * the swing to the swept supply. Cycle 0 settles the bias and is not measured.

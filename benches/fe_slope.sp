@@ -1,8 +1,10 @@
 * saat_fe: dVBE slope from 0 C to 70 C and unit-state check
 
 * Every junction carries a parallel gmin, which at the default 1e-12 S adds about a picoampere
-* to an emitter node and tilts the slope by 1.6 %, so gmin is set well below the leakage.
-.option gmin=1e-15
+* to an emitter node and tilts the slope by 1.6 %, so gmin is set well below the leakage. KLU takes
+* a third less time than Sparse here and read the same figures to ten digits at tt (KLU is kept out
+* of decks with .noise, which it breaks).
+.option gmin=1e-15 klu
 
 * Cycle 0 settles vcm and the emitters from the operating point and is not measured. A duty
 * other than 0.5 needs two measured cycles, one with S in each clock phase.

@@ -15,11 +15,11 @@
 * so x1 at the end of the first of them is compared with its settled value at the end of the third.
 * Cycle 0 is normal with bs = 0 (units 0 and 2 in S, 1 and 3 in L), cycle 1 is calibration with
 * bs = 0 (unit 3 in Z) and cycle 2 calibration with bs = 1 (unit 2 in Z). The transfers start in
-* slots 35, 74 and 113, and the run ends with slot 117. The second run doubles the step limit.
-* The step limit sets the slow tail's size. At slow on the extracted core, with the first OTA at
-* 100 nA, 2 us read 9 uV, 0.5 us 23.7 uV, 0.25 us 24.8 uV, 0.125 us 25.09 uV and 0.0625 us
-* 25.06 uV, so the figure's run is held to 0.125 us, and the run at 0.25 us shows how far from
-* settled in the step it is, at half the cost of a run at 0.0625 us.
+* slots 35, 74 and 113, and the run ends with slot 117.
+* The step limit sets the figure. At slow on the extracted core, with the first OTA at 100 nA,
+* 2 us read 9 uV, 0.5 us 23.7 uV, 0.25 us 24.8 uV, 0.125 us 25.09 uV and 0.0625 us 25.06 uV, and
+* with it at 110 nA 0.25 us read 12.52 uV and 0.125 us 12.66 uV, so the run is held to 0.125 us.
+* A tighter trtol in place of the step limit cost as much and read less (10.7 uV at 1 us).
 .param th = {1/65536}
 .param tlead = 62u
 .param tedge = 1n
@@ -147,27 +147,21 @@ let tstop = tlead + 118*th
 let first = vector(3)
 let settled = vector(3)
 let before = vector(3)
-let settle = vector(2)
-let run = 0
-foreach tmax 0.125u 0.25u
-  tran 100n $&tstop 0 $tmax
-  let x1 = v(x1p) - v(x1n)
-  let c = 0
-  while c < 3
-    let k = 35 + 39*c
-    let t_before = tlead + k*th - guard
-    let t_first = tlead + (k + 1)*th
-    let t_settled = tlead + (k + 3)*th - guard
-    meas tran x1_before find x1 at=$&t_before
-    meas tran x1_first find x1 at=$&t_first
-    meas tran x1_settled find x1 at=$&t_settled
-    let before[c] = x1_before
-    let first[c] = x1_first
-    let settled[c] = x1_settled
-    let c = c + 1
-  end
-  let settle[run] = 1e6*vecmax(abs(first - settled))
-  let run = run + 1
+tran 100n $&tstop 0 0.125u
+let x1 = v(x1p) - v(x1n)
+let c = 0
+while c < 3
+  let k = 35 + 39*c
+  let t_before = tlead + k*th - guard
+  let t_first = tlead + (k + 1)*th
+  let t_settled = tlead + (k + 3)*th - guard
+  meas tran x1_before find x1 at=$&t_before
+  meas tran x1_first find x1 at=$&t_first
+  meas tran x1_settled find x1 at=$&t_settled
+  let before[c] = x1_before
+  let first[c] = x1_first
+  let settled[c] = x1_settled
+  let c = c + 1
 end
 
 * summing and output common modes once the last step has settled
@@ -181,11 +175,9 @@ let step = settled - before
 let step_normal_v = step[0]
 let step_cal_up_v = step[1]
 let step_cal_down_v = step[2]
-let settle_uv = settle[0]
-let settle_double_step_uv = settle[1]
-let settle_step_delta_uv = abs(settle[1] - settle[0])
+let settle_uv = 1e6*vecmax(abs(first - settled))
 print step_normal_v step_cal_up_v step_cal_down_v
-print settle_uv settle_double_step_uv settle_step_delta_uv
+print settle_uv
 print sum1_cm_v x1_cm_v
 rusage time
 .endc

@@ -115,3 +115,14 @@ Corner crossings (``make crossings``)
    with low resistors and capacitors, and fast_highrc ff at 1.98 V and 70 °C with high ones. bias_start
    ran at 0 and 70 °C at each of them. saat_fe and the core were simulated from their extracted
    layouts, the other blocks as schematics.
+
+Checks run by hand
+------------------
+
+Comparator decisions at a tighter tolerance
+   The model's comparator deck decided sub-millivolt inputs unreliably at a reltol of 1e-4, so the
+   cmp decks of the sign-off run of 35ca181 at tt, slow and fast were run again with ngspice on
+   2026-12-23, with reltol 1e-5 in place of the run's 1e-4 and nothing else changed. Each read
+   resolve_uv = 100 µV, as at 1e-4, and a turning point of −0.005 mV (at 1e-4: −0.044, −0.005 and
+   +0.005 mV at tt, slow and fast), so cmp_resolve does not depend on the tolerance. The comparator
+   deck has not changed since that run.

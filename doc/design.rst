@@ -46,7 +46,9 @@ units in every cycle and in both modes, so the bus switches' charge at turn-off 
 cycle and part of the loop's own offset. Every transfer charges both buses from ground to the summing
 nodes' common mode, which rises to 60 to 90 mV over a conversion, so the two buses must carry the
 same wiring capacitance. 4.7 fF between them cost 0.0006 to 0.001 in the loop's μ on the extracted
-core (the failure note "Whole-loop μ below the front-end's on the extracted core").
+core (the failure note "Whole-loop μ below the front-end's on the extracted core"). The row
+bus_balance holds their extracted capacitors within 1 fF of each other, read from int1_settle's
+netlist after each run.
 
 ============  ==================  ======================  ==================
 mode          bs                  A pair (P, N)           B pair (P, N)

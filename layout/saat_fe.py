@@ -279,7 +279,7 @@ def draw_shared(floor, upper_y, height):
 
 
 # bus_p's track beyond its first drop, from the extracted buses: 38.3 fF against bus_n's 39.6 fF
-# with the two tracks equally long, at 0.19 fF a micrometre
+# with the two tracks equally long, at 0.19 fF a micrometre; the row bus_balance checks the result
 BUS_P_EXTRA = 6.8
 
 SEAM_STUBS = [("vss", 0.5, 1.5), ("vdd", 2.5, 3.5), ("vcm", 4.75, 5.25), ("sum1p", 6.75, 7.25), ("sum1n", 8.75, 9.25)]

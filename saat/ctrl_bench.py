@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from saat import ctrl_math, model
+from saat import ctrl_math, model, runs
 
 ROOT = Path(__file__).resolve().parents[1]
 BINARY = ROOT / "build" / "ctrl_bench" / "ctrl_bench"
@@ -283,6 +283,7 @@ def main():
             print(f"case {case.name}: pass")
     print(f"failed cases: {', '.join(failed) if failed else 'none'}")
     print(f"failures = {len(failed)}")
+    print(f"cpu_s = {runs.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

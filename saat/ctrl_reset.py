@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from saat import runs
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "saat_ctrl.sv", ROOT / "tests" / "ctrl" / "ctrl_reset.sv"]
 
@@ -109,6 +111,7 @@ def main():
         listed = ", ".join(f"{signal} ({count})" for signal, count in unknown[:12])
         print(f"check {name}: {bits} unknown bits in {len(signals)} signals{': ' + listed if listed else ''}")
     print(f"unknown_bits = {total}")
+    print(f"cpu_s = {runs.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -68,6 +68,6 @@ def link(folder, name, target):
 
 
 def child_cpu_seconds():
-    """CPU time of every finished ngspice run of this process so far."""
+    """CPU time of every finished child of this process so far: ngspice, model, logic and flow runs."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

@@ -23,7 +23,9 @@ int1_settle --corner slow``, 2026-12-23), so 10 % more current halves it, and th
 first OTA drew 0.74 instead of 0.67 µA in ota1_ac at tt, about 0.12 µW more at 1.8 V; its gain
 rose from 74.7 to 75.0 dB and its smaller phase margin fell from 78.3 to 77.5° there.
 
-The bench now takes its figure at 0.125 µs and checks it against a run at 0.25 µs, which costs half
-as much as one at 0.0625 µs: at slow they read 12.66 and 12.52 µV. Both runs, and loop64, now use
-ngspice's KLU solver, which read the same x1 to seven digits as Sparse at slow in two thirds of its
+The step study at 110 nA read 12.66 µV at 0.125 µs and 12.52 µV at 0.25 µs at slow, and a tighter
+truncation tolerance (trtol 1) with a 1 µs limit cost as much as the 0.125 µs limit and read
+10.7 µV, so the bench now runs once, at 0.125 µs, and drops its run at a second step, which saves
+CPU time. It and loop64, fe_slope and fe_pss use ngspice's KLU solver, which read the same
+figures as Sparse (x1 to seven digits at slow, the slope to ten at tt) in a sixth to a third less
 time; KLU stays out of decks with ``.noise``.

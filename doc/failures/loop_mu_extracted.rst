@@ -38,7 +38,9 @@ bus_p now runs as far as bus_n, plus 6.8 µm for bus_n's longer drops and its cl
 bottom plates, which brings the extracted buses to 39.61 and 39.63 fF. With it loop64 reads
 −0.00058 at tt, −0.00040 at slow and −0.00087 at fast, and model_agree 0.00059 at tt (the
 clean-clone CI run of bbcd024, 2026-12-22). About 0.2 mV of the step
-error does not follow the common mode and is still not modelled.
+error does not follow the common mode and is still not modelled. Since 6.8 µm is tuned from one
+extraction, the row bus_balance now reads both buses from int1_settle's extracted netlist and holds
+them within 1 fF of each other.
 
 Two earlier remedies were tried and dropped. A half-size thick dummy on each transfer bus, clocked
 against tsh, brought the emptied unit's charge error from −0.64 to −0.15 mV on the schematic of
