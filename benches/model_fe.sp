@@ -67,6 +67,10 @@ asw3 %v(hold_ctl) %gd(m3 xfe.e3) hold_switch
 .nodeset v(vcm)=0.71 v(ib_vb)=0.61 v(xbias.va)=1.18 v(xbias.vb)=0.52 v(xbias.vr)=0.67
 
 .control
+* The hold switches are XSPICE devices, for which ngspice cuts trtol to 1 unless xtrtol says
+* otherwise. At 7, the analog decks' default, the transients take 30 % less time, and the hold
+* shifts moved by under 4 uV of 2.1 mV and the emptied level by 0.1 uV at tt.
+set xtrtol=7
 * replaced by the driver with the run's temperature points
 set temps = ( 35 )
 

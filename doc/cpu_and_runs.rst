@@ -90,25 +90,23 @@ Calibration residue with averaged readings (``make cal-drift``)
 Corner crossings (``make crossings``)
    ``signoff sim signoff/crossings/saat.toml fe_slope ota1_ac ota2_ac int1_settle bias_start cmp
    --corner C --samples 0`` ran each block's shortest bench at four corners that the specification's
-   ranges allow beside tt, slow and fast. Every row held at every crossing. Two of the int1_settle
-   runs used the bench's earlier step limits (2 and 1 µs) and were run again at 0.5 and 0.25 µs; the
-   table gives the rerun. The bench now runs at 0.125 µs, which read 1.4 µV more than 0.5 µs at slow
-   (the failure note "First integrator settling read with too coarse a step"), and the crossings
-   were not run again with it.
+   ranges allow beside tt, slow and fast, with the cells and benches of feff68b (2026-12-23), the first
+   OTA at 110 nA and int1_settle at its 0.125 µs step. Every row held at every crossing.
 
    =================  ==========  =========  ==========  ===========
    row                slow_hv     fast_lv    slow_lowrc  fast_highrc
    =================  ==========  =========  ==========  ===========
-   dvbe_slope (%)     −0.60       −0.12      −0.02       −0.59
-   int1_settle (µV)   4.76        0.70       0.95        4.3
-   ota1_gain (dB)     74.1        73.4       74.4        74.0
-   ota1_pm_min (°)    78.8        77.7       76.7        79.8
-   ota1_cm_pm (°)     90.7        90.0       90.6        90.7
+   dvbe_slope (%)     −0.60       −0.12      −0.01       −0.59
+   int1_settle (µV)   2.04        0.30       0.40        2.10
+   ota1_gain (dB)     74.4        73.6       74.7        74.3
+   ota1_pm_min (°)    77.8        77.0       75.8        78.8
+   ota1_cm_pm (°)     90.5        89.8       90.5        90.5
    ota2_gain (dB)     71.1        73.2       71.5        72.5
    ota2_pm (°)        82.9        81.5       83.2        82.3
    ota2_cm_pm (°)     78.0        79.0       79.6        77.9
    bias_start         1.00        1.00       1.00        1.00
    cmp_resolve (µV)   100         100        100         100
+   bus_balance (fF)   −0.015      −0.015     −0.015      −0.015
    =================  ==========  =========  ==========  ===========
 
    slow_hv is ss at 1.98 V and 0 °C, fast_lv ff at 1.62 V and 70 °C, slow_lowrc ss at 1.62 V and 0 °C

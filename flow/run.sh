@@ -9,11 +9,12 @@ work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
 export TMPDIR=/tmp TERM=${TERM:-xterm}
 [ "$TERM" = dumb ] && export TERM=xterm
 
-# always a whole run, since the flow does not see a changed configuration
+# always a whole run, since the flow does not see a changed configuration; one thread, which routed
+# the same result in 734 CPU-s against 809 and 877 with two, and still ends well before loop64
 cd "$work"
 rm -rf logs objects reports results
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" SAAT_ROOT="$root" \
-  WORK_HOME="$work" NUM_CORES=2 finish > "$work/flow.log" 2>&1 || {
+  WORK_HOME="$work" NUM_CORES=1 finish > "$work/flow.log" 2>&1 || {
   tail -n 40 "$work/flow.log" >&2
   exit 1
 }
