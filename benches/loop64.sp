@@ -33,7 +33,8 @@ xana vdd 0 pre0 pre1 pre2 pre3 emp0 emp1 emp2 emp3 bhi0 bhi1 bhi2 bhi3
 .control
 * d_cosim is an XSPICE device, for which ngspice cuts trtol to 1 unless xtrtol says otherwise. At
 * tt, trtol 1 read mu_err -0.000580 (1523 CPU-s in a sign-off run), 2 read -0.000597 (1106 CPU-s
-* under a lighter load) and 7 read -0.000842 (913 CPU-s), so the run takes 2.
+* under a lighter load) and 7 read -0.000842 (913 CPU-s), so the run takes 2. At fast, 2 moved
+* mu_err from -0.000877 to -0.000977 (sign-off runs of feff68b and 62aaeea).
 set xtrtol=2
 save v(xana.x1p) v(xana.x1n) v(xana.x2p) v(xana.x2n) v(bs) v(reset) v(tsh) v(mode) v(run)
 tran 50n $&tstop 0 1u

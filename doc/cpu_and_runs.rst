@@ -4,41 +4,61 @@ CPU time and recorded runs
 CPU time of the benches
 -----------------------
 
-The table gives the CPU seconds that the command benches printed (cpu_s, their own ngspice, model,
-logic and flow runs together) in the ``signoff run`` inside ``.ci/run`` on a clean clone of commit
-869d612 (2026-12-23), with the four configurations side by side on 8 cores (``make cputime`` sums
-them). The whole of ``.ci/run`` took 33 minutes 43 s of wall time and 211 CPU-minutes (user and
-system time of its process tree, from ``/usr/bin/time``). The command benches printed 144
-CPU-minutes of it. The rest went to the decks, of which int1_settle on the extracted core took about
-58 minutes of analysis time over its six runs (three in saat.toml and three in saat_core.toml), and
-to the build and the unit tests. The run of 8467238 is set beside it.
+The table gives each bench's CPU seconds, summed over its runs, in the ``signoff run`` inside
+``.ci/run`` on clean clones of three commits of 2026-12-23, with the four configurations side by side
+on 8 cores (``make cputime`` prints it). A command bench prints its own figure (cpu_s: its ngspice,
+model, logic and flow runs together); a deck's figure is ngspice's total analysis time, which leaves
+out the reading of the models. The whole of ``.ci/run`` took, as user and system time of its process
+tree from ``/usr/bin/time``:
 
-===========  =====  ============  ============  ==================================================
-bench        runs   CPU-seconds   8467238       note
-===========  =====  ============  ============  ==================================================
-loop64       3      4,880         5,295         tt, slow, fast; transistor loop, front-end and model
-model_acc    240    2,361         7,145         20 seeds, 4 temperatures, 3 corners; 10 s a run
-model_cal    60     588           1,294         20 seeds, 3 corners; 10 s a run
-ctrl_flow    1      741           642           stock flow, routing takes most of it
-power        1      79            98            analog deck at tt and the controller's activity run
-model_res    1      5             8             tt
-ctrl_bench   1      not printed   not printed   Verilator, 13 cases, a few seconds
-ctrl_reset   1      not printed   not printed   Icarus, about a second
-===========  =====  ============  ============  ==================================================
+* 62aaeea: 167 CPU-minutes and 29 minutes 24 s of wall time;
+* feff68b: 193 CPU-minutes and 31 minutes 20 s;
+* c991f05: 184 CPU-minutes and 28 minutes 9 s.
 
-The model runs fell from 30 to 10 CPU-seconds. Each measures its parameters in three ngspice
-sessions, and ngspice in HSPICE mode solves every point of a DC sweep from scratch, so starting
-guesses on a few nodes, a coarser sweep away from the window levels, one operating point for the
-offset and the AC run, and the emptied level at the first temperature only took most of the time
-away. The sessions now run one after another and niced, since three of them side by side in every
-model run kept loop64 from its core until it ran out of its 40 minutes on a clean clone of 1aff331.
-Under the load of the other benches a loop64 run still takes 27 to 33 CPU-minutes instead of 26 on a
-quiet machine, so its time-out is now 60 minutes.
+===============  ============  =====  =======  =======  =======  ========================================
+bench            config        runs   62aaeea  feff68b  c991f05  note
+===============  ============  =====  =======  =======  =======  ========================================
+loop64           saat          3      3,653    4,667    3,999    transistor loop, front-end and model
+model_acc        saat          240    2,541    2,991    2,601    20 seeds, 4 temperatures, 3 corners
+int1_settle      saat          3      881      790      1,157    extracted core, second integrator's load
+int1_settle      saat_core     3      861      767      1,123    extracted core
+ctrl_flow        saat          1      678      877      809      stock flow, routing takes most of it
+model_cal        saat          60     530      645      565      20 seeds, 3 corners
+fe_slope         saat_fe       3      376      304      463      extracted front-end
+fe_slope         saat          3      347      311      390      extracted front-end
+fe_pss           saat          3      268      262      290      extracted front-end, two supplies
+power            saat          1      120      101      94       analog deck and the controller's activity
+fe_units         saat          20     70       74       75       mismatch seeds
+ota1_ac          saat_ota      3      38       39       26       extracted OTA
+ota1_ac          saat          3      23       20       23
+ctrl_bench       saat          1      16       16       –        Verilator, 13 cases
+sum1_leak        saat          40     11       12       12       mismatch seeds at tt and fast
+cmp              saat          23     10       11       12       corners and mismatch seeds
+ota2_ac          saat          3      6        4        4
+model_res        saat          1      5        5        5
+bias_start       saat          6      1        1        –        two temperatures at each corner
+ctrl_reset       saat          1      0        0        –        Icarus, about a second
+===============  ============  =====  =======  =======  =======  ========================================
 
-This still misses the budget of 180 CPU-minutes by about 31, although the wall time is within the 40
-minutes. The clean-clone runs of the commits before it took 214 CPU-minutes (bbcd024, int1_settle
-at its former 0.5 µs step and the model runs side by side with loop64) and 197 (fb4cac6, the step
-unchanged). loop64 is the largest share, then int1_settle and the model runs.
+A dash marks a bench that printed no time in that run. The benches sum to 174 CPU-minutes in the run
+of 62aaeea; the figures of one bench move by up to 17 % between runs of the same deck (loop64 in
+c991f05 and feff68b), with the load that the other benches put on the machine.
+
+What brought the run from 211 CPU-minutes (869d612) to within the budget of 180:
+
+* ngspice's KLU solver in the transient decks on extracted cells (loop64, int1_settle, fe_slope and
+  fe_pss). On the same decks it read the same figures as Sparse, x1 to seven digits at slow in
+  int1_settle and the slope to ten at tt in fe_slope, in a sixth (loop64) to a third less time; at
+  slow the slope moved from −0.5231 to −0.5214 % between the sign-off runs of c991f05 and feff68b.
+  KLU stays out of decks with ``.noise``, which it breaks.
+* int1_settle at one step limit (0.125 µs) instead of two; the failure note "First integrator
+  settling read with too coarse a step" gives the step study.
+* xtrtol for the decks with XSPICE devices, where ngspice otherwise cuts trtol to 1. loop64 takes
+  2: at tt trtol 1 read mu_err −0.000580, 2 −0.000597 and 7 −0.000842, and at fast the sign-off runs
+  read −0.000877 at 1 and −0.000977 at 2 (limit ±0.002). The model's front-end bench takes 7, at
+  which its hold shifts moved by under 4 µV of about 2 mV and its run fell from 7.7 to 5.4 s.
+* The stock flow on one thread: 734 CPU-seconds for the same routed result on its own, against 809
+  and 877 with two threads in the sign-off runs.
 
 Recorded runs
 -------------
@@ -82,9 +102,10 @@ Summing nodes after 120-cycle conversions at fast (``make sum1-cm``)
    read 5.6 fA.
 
 Calibration residue with averaged readings (``make cal-drift``)
-   ``model/cal_drift.py`` on the model_cal runs of the clean-clone CI run of bbcd024 read, at 3σ of
-   20 seeds, 0.95 °C at tt, 0.98 °C at slow and 0.85 °C at fast with eight readings averaged on each
-   side, and 0.60, 0.64 and 0.53 °C with the best drift correction. The failure note "Offset left
+   ``model/cal_drift.py`` on the model_cal runs of the clean-clone CI run of 62aaeea (run on
+   2026-12-23) read, at 3σ of 20 seeds, 0.90 °C at tt, 0.95 °C at slow and 0.78 °C at fast with
+   eight readings averaged on each side, and 0.55, 0.62 and 0.49 °C with the best drift correction
+   (on the run of bbcd024: 0.95, 0.98 and 0.85 °C, and 0.60, 0.64 and 0.53 °C). The failure note "Offset left
    after the start-up calibration" explains both. It takes about two minutes of one core.
 
 Corner crossings (``make crossings``)

@@ -25,7 +25,7 @@ POWER_PNG = ROOT / "doc" / "datasheet_power.png"
 
 # The sign-off run that the datasheet describes, as its commit and date. The text and every figure
 # take it from here, so this is the one line to change before the datasheet is made again.
-RUN = "869d612 (2026-12-23)"
+RUN = "62aaeea (2026-12-23)"
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
@@ -310,8 +310,10 @@ def number(value):
     """three significant digits, with a true minus sign"""
     if value == 0:
         return "0"
-    decimals = max(0, 2 - math.floor(math.log10(abs(value))))
-    return f"{value:.{decimals}f}".replace("-", "−")
+    # the digits follow the value once rounded, so that 0.99996 and 1.0 both read 1.00
+    rounded = float(f"{value:.3g}")
+    decimals = max(0, 2 - math.floor(math.log10(abs(rounded))))
+    return f"{rounded:.{decimals}f}".replace("-", "−")
 
 
 def plain(value):

@@ -18,7 +18,7 @@ SPICE subcircuits, and ``saat_ctrl``, the controller in SystemVerilog, hardened 
 .. generated run
 
 Every table and figure below comes from one run of ``signoff run signoff/saat.toml`` on commit
-869d612 (2026-12-23), unless it says otherwise.
+62aaeea (2026-12-23), unless it says otherwise.
 
 .. end generated run
 
@@ -232,25 +232,25 @@ corner and seed. A dash marks a corner at which the specification does not set t
      - Status
    * - Error after a one-point trim at 35 °C
      - at 0, 20, 50 and 70 °C, 3σ of 20 seeds
-     - −0.675 to 0.954 °C
-     - −0.638 to 1.09 °C
-     - −0.689 to 0.701 °C
+     - −0.634 to 0.924 °C
+     - −0.619 to 1.02 °C
+     - −0.662 to 0.675 °C
      - ±1.5 °C
      - model, extracted blocks
      - met on the schematic
    * - Error after trim, stretch limit
      - at 0, 20, 50 and 70 °C, 3σ of 20 seeds, stretch row
-     - −0.675 to 0.954 °C
-     - −0.638 to 1.09 °C
-     - −0.689 to 0.701 °C
+     - −0.634 to 0.924 °C
+     - −0.619 to 1.02 °C
+     - −0.662 to 0.675 °C
      - ±1 °C
      - model, extracted blocks
      - missed on the schematic (stretch)
    * - Offset left after the start-up calibration
      - 3σ of 20 seeds
-     - −1.16 to 1.03 °C
-     - −1.11 to 1.03 °C
-     - −1.16 to 0.951 °C
+     - −1.07 to 0.926 °C
+     - −1.04 to 1.06 °C
+     - −1.10 to 0.969 °C
      - ±0.2 °C
      - model, extracted blocks
      - missed on the schematic
@@ -264,7 +264,7 @@ corner and seed. A dash marks a corner at which the specification does not set t
      - met on the schematic
    * - Resolution of one conversion, rms (estimate)
      - stretch row
-     - 29.3 mK
+     - 29.6 mK
      - –
      - –
      - ≤ 50 mK
@@ -272,7 +272,7 @@ corner and seed. A dash marks a corner at which the specification does not set t
      - met on the schematic (stretch)
    * - Supply power, controller included
      - at the corner
-     - 2.27 µW
+     - 2.39 µW
      - –
      - –
      - ≤ 4 µW
@@ -285,11 +285,9 @@ corner and seed. A dash marks a corner at which the specification does not set t
 
 These rows are not met in the run, each with its worst figure as signoff printed it:
 
-* First integrator settling error in a half-period (``int1_settle``): worst 25.09 µV at slow,
-  against at most 25 (missed on the schematic).
-* Offset left after the start-up calibration (``cal_residual``): worst -1.1612 °C at tt, 3sigma of
+* Offset left after the start-up calibration (``cal_residual``): worst -1.1044 °C at fast, 3sigma of
   20 samples, against at least -0.2, at most 0.2 (missed on the schematic).
-* Error after trim, stretch limit (``inaccuracy_1c``): worst 1.0944 °C at slow temp=0, 3sigma of 20
+* Error after trim, stretch limit (``inaccuracy_1c``): worst 1.0231 °C at slow temp=0, 3sigma of 20
   samples, against at least -1, at most 1 (missed on the schematic (stretch)).
 
 .. end generated missed
@@ -418,17 +416,17 @@ the words that it found in the run.
      - 80
      - −13
      - 5
-     - −3.05
+     - −3.45
    * - slow
      - 80
-     - −81
+     - −80
      - −62
-     - −72.0
+     - −71.7
    * - fast
      - 80
      - 65
-     - 81
-     - 73.3
+     - 83
+     - 73.5
 
 .. end generated trim
 
@@ -469,40 +467,40 @@ listed here for reviews and for work on the IP.
    * - ΔVBE slope from 0 to 70 °C against (k/q)·ln 32
      - at the corner
      - −0.230 %
-     - −0.523 %
+     - −0.521 %
      - −0.119 %
      - ±3 %
      - transistors, extracted
      - met on the schematic
    * - First integrator settling error in a half-period
      - at the corner
-     - 0.850 µV
-     - 25.1 µV
+     - 0.360 µV
+     - 12.7 µV
      - 0.100 µV
      - ≤ 25 µV
      - transistors, extracted
-     - missed on the schematic
+     - met on the schematic
    * - First OTA DC gain, full load
      - at the corner
-     - 74.7 dB
-     - 73.5 dB
-     - 74.7 dB
+     - 75.0 dB
+     - 73.8 dB
+     - 74.9 dB
      - ≥ 65 dB
      - transistors, extracted
      - met on the schematic
    * - First OTA phase margin, integrate
      - at the corner
-     - 97.3°
-     - 99.6°
-     - 96.0°
+     - 98.2°
+     - 101°
+     - 96.9°
      - ≥ 60°
      - transistors, extracted
      - met on the schematic
    * - First OTA common-mode loop phase margin
      - at the corner
-     - 90.4°
-     - 91.1°
-     - 90.1°
+     - 90.3°
+     - 91.0°
+     - 89.9°
      - ≥ 45°
      - transistors, extracted
      - met on the schematic
@@ -524,9 +522,9 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - Second OTA common-mode loop phase margin
      - at the corner
-     - 78.5°
+     - 78.6°
      - 78.4°
-     - 78.9°
+     - 79.0°
      - ≥ 45°
      - transistors, extracted
      - met on the schematic
@@ -540,7 +538,7 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - 64-cycle μ less the front-end's μ, typical
      - at the corner
-     - −0.000581
+     - −0.000597
      - –
      - –
      - ±0.002
@@ -548,15 +546,15 @@ listed here for reviews and for work on the IP.
      - met on the schematic
    * - 64-cycle μ less the front-end's μ
      - at the corner
-     - −0.000581
-     - −0.000396
-     - −0.000874
+     - −0.000597
+     - −0.000403
+     - −0.000977
      - ±0.002
      - transistors, extracted
      - met on the schematic
    * - 64-cycle μ, model less transistors
      - at the corner
-     - 0.000588
+     - 0.000604
      - –
      - –
      - ±0.001
@@ -588,7 +586,7 @@ listed here for reviews and for work on the IP.
      - met
    * - Controller hold slack, slow, 5 % derate
      - one run, no corner
-     - 0.141 ns
+     - 0.416 ns
      - –
      - –
      - ≥ 0 ns
@@ -604,7 +602,7 @@ listed here for reviews and for work on the IP.
      - met
    * - Controller hold slack, fast, 5 % derate
      - one run, no corner
-     - 0.0970 ns
+     - 0.155 ns
      - –
      - –
      - ≥ 0 ns
@@ -620,15 +618,15 @@ listed here for reviews and for work on the IP.
      - met
    * - First OTA phase margin, smaller of integrate and hold
      - at the corner
-     - 78.3°
-     - 79.7°
-     - 77.3°
+     - 77.5°
+     - 78.7°
+     - 76.5°
      - ≥ 60°
      - transistors, extracted
      - met on the schematic
    * - First OTA offset
      - 3σ of 20 seeds
-     - −12.4 to 9.56 mV
+     - −12.3 to 9.51 mV
      - –
      - –
      - ±55 mV
@@ -680,6 +678,14 @@ listed here for reviews and for work on the IP.
      - –
      - −5.19 to 5.25 fA
      - ±100 fA
+     - transistors, extracted
+     - met on the schematic
+   * - wiring capacitance of the sum1p transfer bus less the sum1n bus, extracted core
+     - at the corner
+     - −0.0148 fF
+     - –
+     - –
+     - ±1 fF
      - transistors, extracted
      - met on the schematic
 

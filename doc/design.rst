@@ -296,8 +296,8 @@ hold, both OTAs' gain and unity-gain frequency and, for model_res only, the nois
 finds the comparator's offset by bisection. At tt the window integration gives VBE(t) and ΔVBE
 within 0.1 mV and 0.02 mV of fe_slope at 0 and 70 °C (block_params and fe_slope at tt, 2026-12-22).
 The model leaves out the summing nodes' common mode and what the transfer draws with it. With the
-buses balanced, that leaves about 0.2 mV on each x1 step, and model_agree reads 0.00059 at tt (the
-clean-clone CI run of bbcd024, 2026-12-22).
+buses balanced, that leaves about 0.2 mV on each x1 step, and model_agree reads 0.00060 at tt (the
+clean-clone CI run of 62aaeea, 2026-12-23).
 
 The start-up calibration removes an offset charge that is constant over temperature, rescaled by
 VBE(t). The first OTA's offset is not quite constant: at tt the seed-1 offset moved from −2.19 mV
@@ -306,8 +306,10 @@ calibration residue reached about 1.1 °C at 3σ at tt and slow (``signoff sim s
 model_cal``, 2026-12-22) against the row's 0.2 °C, so cal_residual is open. Averaged readings and
 a controller correction that scales the stored offset with the temperature step leave 0.5 to 1.0 °C
 (the failure note "Offset left after the start-up calibration"). Following such a drift needs the
-first OTA's offset cancelled in the loop itself, by chopping or by sampling the bottom plates
-against the summing nodes, which is a change to the analog blocks.
+first OTA's offset cancelled in the loop itself: by chopping, which the controller could do by
+swapping each unit's transfer switches and the sense of bs on alternate conversions (analysed in
+that note, not built), or by sampling the bottom plates against the summing nodes, which is a change
+to the analog blocks.
 
 Departures from the plan
 ------------------------

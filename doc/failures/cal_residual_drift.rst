@@ -5,7 +5,8 @@ model_cal powers the model up at one end of the range, calibrates there and read
 once with the loop's offsets and once without, and takes the worse difference over 45, 50 and 55 %
 duty. The row asks for 0.2 °C at 3σ of 20 seeds. The clean-clone CI runs of 8467238 and 1aff331 read
 −1.15 °C at fast, with tt and slow near 1.1 °C, and that of bbcd024, with the transfer buses
-balanced, −1.16 °C at tt.
+balanced, −1.16 °C at tt. With the first OTA at 110 nA, that of 62aaeea read −1.10 °C at fast and
+1.07 and 1.06 °C at tt and slow.
 
 Three remedies have been tried, and none comes near the row.
 
@@ -16,13 +17,15 @@ Three remedies have been tried, and none comes near the row.
    clock phase of the S window change between conversions. Averaging eight corrected readings on each
    side removes that spread, and what is left is the offset that the calibration did not remove:
    0.95 °C at tt, 0.98 °C at slow and 0.85 °C at fast (``make cal-drift`` on the model parameters of
-   the bbcd024 CI run, 2026-12-22). The spread is not the cause.
+   the bbcd024 CI run, 2026-12-22), and 0.90, 0.95 and 0.78 °C on those of the 62aaeea CI run
+   (2026-12-23). The spread is not the cause.
 3. The residue follows the first OTA's offset drift. Over 20 seeds at tt the offset moves by 0.2 to
    0.3 mV between 0 and 70 °C in the worst seeds (seed 8 from −5.09 mV to −4.76 mV), and the residue
    runs at about −1.8 °C per millivolt of drift. A controller could scale the stored offset with the
    temperature step, offset(T) = offset(Tcal)·(1 + k·(T − Tcal)/70 °C). The same study replaces the
    offset at the read point with what such a correction leaves, for k from 0 to −0.05. The best k
-   leaves 0.60 °C at tt (k = −0.02), 0.64 °C at slow (k = −0.035) and 0.53 °C at fast (k = −0.02),
+   leaves 0.60 °C at tt (k = −0.02), 0.64 °C at slow (k = −0.035) and 0.53 °C at fast (k = −0.02)
+   on the bbcd024 parameters, and 0.55, 0.62 and 0.49 °C at the same k on those of 62aaeea,
    because the drift is not proportional to the offset. The ratio of the 70 °C to the 0 °C offset
    runs from 0.93 to 1.04, and seed 6 (0.46 mV at 0 °C) reads 1.44.
 

@@ -35,7 +35,7 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
-a clean clone of commit 869d612 (2026-12-23), which took 34 minutes and 211 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
+a clean clone of commit 62aaeea (2026-12-23), which took 29 minutes and 167 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
 35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
 worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
 bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
@@ -45,43 +45,43 @@ layouts and the rest (bias, second integrator's capacitors, comparator) from the
 |---|---|---|---|---|---|
 | ΔVBE slope against (k/q)·ln 32, 0 to 70 °C | ±3 % | −0.52 % | slow | extracted | saat |
 | ΔVBE slope, the front-end alone | ±3 % | −0.50 % | slow | extracted | saat_fe |
-| first integrator settling in a half-period | 25 µV | 25.09 µV (missed) | slow | extracted | saat |
-| first integrator settling, the core alone | 25 µV | 20.4 µV | slow | extracted | saat_core |
+| first integrator settling in a half-period | 25 µV | 12.7 µV | slow | extracted | saat |
+| first integrator settling, the core alone | 25 µV | 9.8 µV | slow | extracted | saat_core |
+| transfer buses' extracted capacitance, sum1p less sum1n | ±1 fF | −0.015 fF | tt | extracted | saat |
 | shift of μ from 1.62 to 1.98 V at 35 °C | ±0.25 °C | 0.012 °C | tt | extracted | saat |
-| OTA1 DC gain, full load | ≥ 65 dB | 73.5 dB | slow | extracted | saat |
-| OTA1 phase margin, integrate / smaller of integrate and hold | ≥ 60° | 96.0° / 77.3° | fast | extracted | saat |
-| OTA1 CMFB loop phase margin | ≥ 45° | 90.1° | fast | extracted | saat |
-| OTA gain / phase margin / smaller margin, the OTA alone in the first integrator | ≥ 65 dB / ≥ 60° / ≥ 60° | 73.5 dB / 96.6° / 74.0° | slow / fast / fast | extracted | saat_ota |
+| OTA1 DC gain, full load | ≥ 65 dB | 73.8 dB | slow | extracted | saat |
+| OTA1 phase margin, integrate / smaller of integrate and hold | ≥ 60° | 96.9° / 76.5° | fast | extracted | saat |
+| OTA1 CMFB loop phase margin | ≥ 45° | 89.9° | fast | extracted | saat |
+| OTA gain / phase margin / smaller margin, the OTA alone in the first integrator | ≥ 65 dB / ≥ 60° / ≥ 60° | 73.8 dB / 97.5° / 73.2° | slow / fast / fast | extracted | saat_ota |
 | OTA2 DC gain, full load | ≥ 65 dB | 70.4 dB | slow | extracted | saat |
 | OTA2 phase margin, differential / CMFB loop | ≥ 60° / ≥ 45° | 81.2° / 78.4° | fast / slow | extracted | saat |
 | bias current after a 10 ms supply ramp, share of its operating value | 0.9 to 1.1 | 1.00 | every corner, 0 and 70 °C | schematic | saat |
-| power at 1.8 V, 35 °C, logic included (controller from the kit's Liberty) | ≤ 4 µW | 2.27 µW | tt | extracted | saat |
-| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.00058 | tt | extracted | saat |
-| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.00087 | fast | extracted | saat |
-| first OTA offset, 3σ of 20 seeds | ±55 mV | −12.4 mV | tt | extracted | saat |
+| power at 1.8 V, 35 °C, logic included (controller from the kit's Liberty) | ≤ 4 µW | 2.39 µW | tt | extracted | saat |
+| 64-cycle μ less the front-end's μ, typical | ±0.002 | −0.00060 | tt | extracted | saat |
+| 64-cycle μ less the front-end's μ, every corner | ±0.002 | −0.00098 | fast | extracted | saat |
+| first OTA offset, 3σ of 20 seeds | ±55 mV | −12.3 mV | tt | extracted | saat |
 | net summing-node leakage, 3σ of 20 seeds | ±100 fA | 5.3 fA | fast | extracted | saat |
 | unit VBE(t), ΔVBE and Cs less the mean of four, 3σ of 20 seeds | ±2.6 mV, ±2.6 mV, ±0.44 % | −1.23 mV, −0.24 mV, −0.081 % | tt | extracted | saat |
 | comparator offset, 3σ of 20 seeds | ±100 mV | 26.6 mV | tt | schematic | saat |
 | smallest comparator input resolved | ≤ 1 mV | 100 µV | every corner | schematic | saat |
-| 64-cycle μ, model less transistors | ±0.001 | 0.00059 | tt | model, extracted | saat |
-| offset left after the start-up calibration, 3σ of 20 seeds | ±0.2 °C | −1.16 °C (missed) | tt | model | saat |
-| error after a trim at 35 °C, 0 to 70 °C, 3σ of 20 seeds | ±1.5 °C (stretch ±1.0 °C) | 1.09 °C | slow, 0 °C | model | saat |
-| resolution of a 100 ms conversion (stretch, noise an estimate) | ≤ 50 mK | 29.3 mK | tt | model | saat |
+| 64-cycle μ, model less transistors | ±0.001 | 0.00060 | tt | model, extracted | saat |
+| offset left after the start-up calibration, 3σ of 20 seeds | ±0.2 °C | −1.10 °C (missed) | fast | model | saat |
+| error after a trim at 35 °C, 0 to 70 °C, 3σ of 20 seeds | ±1.5 °C (stretch ±1.0 °C) | 1.02 °C | slow, 0 °C | model | saat |
+| resolution of a 100 ms conversion (stretch, noise an estimate) | ≤ 50 mK | 29.6 mK | tt | model | saat |
 | controller bench failures / unknown bits after reset | 0 / 0 | 0 / 0 | | logic | saat |
-| controller setup / hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 999.95 ns / 0.097 ns | fast (hold) | stock flow | saat |
+| controller setup / hold slack, slow and fast, 5 % derate, routed | ≥ 0 | 999.96 ns / 0.155 ns | fast (hold) | stock flow | saat |
 | controller routing violations | 0 | 0 | | stock flow | saat |
 
 The drawn cells are clean in DRC (KLayout and Magic) and LVS, and their own configurations end in
 SIGNOFF PASS. The planted faults (a crossed OTA input pair, the core's cells drawn 0.1 µm apart, an
 off-by-one in the controller's CoI weight and a low-Vt switch onto a summing node) are caught.
-saat.toml ends in SIGNOFF OPEN on two rows, both listed in `signoff/pending` with their cause. The
-first OTA's offset drifts with temperature more than one start-up calibration can follow, and three
+saat.toml ends in SIGNOFF OPEN on one row, listed in `signoff/pending` with its cause. The first
+OTA's offset drifts with temperature more than one start-up calibration can follow, and three
 attempts recorded in the failure note "Offset left after the start-up calibration" leave 0.5 °C or
-more. The first integrator's settling misses its row at slow by 0.09 µV, with the second
-integrator's load, once the bench's step limit is fine enough to settle the figure (the failure note
-"First integrator settling read with too coarse a step"). The controller's share of the power comes
-from the kit's Liberty with gate-level activity rather than from transistors, and the CI run takes
-211 CPU-minutes against a budget of 180 (see "CPU time and recorded runs").
+more. The stretch limit of ±1.0 °C after trim is missed by 0.02 °C at slow and 0 °C. The
+controller's share of the power comes from the kit's Liberty with gate-level activity rather than
+from transistors. The CI run takes 167 CPU-minutes against a budget of 180 (see "CPU time and
+recorded runs").
 
 ## Getting started
 
@@ -96,11 +96,11 @@ make sim     # builds everything, then runs one whole-modulator conversion at ty
 make test    # builds everything, runs the unit tests and signoff run on every configuration
 ```
 
-`make sim` takes about 25 minutes of one core for the conversion (the start-up wait and 64 normal
+`make sim` takes about 20 minutes of one core for the conversion (the start-up wait and 64 normal
 cycles of the whole modulator in transistors, with the drawn core extracted) and prints a progress
 line every eight cycles. It ends with the decoded μ (`mu_loop`), the front-end's own μ at the same
 supply and temperature (`mu_front`) and their difference (`mu_err`), and it succeeds when signoff
-finds the row loop_typ met; the same run prints the model's μ for the row model_agree. `make test` takes about 40 minutes on 8 cores and ends with the list of open
+finds the row loop_typ met; the same run prints the model's μ for the row model_agree. `make test` takes about 30 minutes on 8 cores and ends with the list of open
 items.
 
 Runs that are too long for CI are make targets whose results are recorded in the note "CPU time and
