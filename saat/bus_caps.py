@@ -1,4 +1,4 @@
-"""After int1_settle: the wiring capacitance of the two transfer buses in the extracted core.
+"""The wiring capacitance of the two transfer buses in the extracted core, read after int1_settle.
 
 Every transfer charges both buses from ground to the summing nodes' common mode, so a difference
 between them is a differential charge in every cycle (4.7 fF cost 0.0006 to 0.001 in the loop's mu).
@@ -39,12 +39,11 @@ def core_lines(text):
     raise ValueError("no saat_core subcircuit in the run's netlist")
 
 
-def main():
-    netlist = Path(os.environ["SIGNOFF_DIR"]) / "cells.spice"
-    lines = core_lines(netlist.read_text())
+def bus_farads(text):
+    """The summed extracted capacitance on each transfer bus of saat_core, in farads."""
     total = {side: 0.0 for side in BUSES}
     count = {side: 0 for side in BUSES}
-    for words in lines:
+    for words in core_lines(text):
         if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         for side, net in BUSES.items():
@@ -54,6 +53,11 @@ def main():
     for side, net in BUSES.items():
         if count[side] == 0:
             sys.exit(f"no extracted capacitor on {net}: the core in this run is not the extracted one")
+    return total
+
+
+def main():
+    total = bus_farads((Path(os.environ["SIGNOFF_DIR"]) / "cells.spice").read_text())
     print(f"bus_p_ff = {1e15 * total['p']:.4f}")
     print(f"bus_n_ff = {1e15 * total['n']:.4f}")
     print(f"bus_split_ff = {1e15 * (total['p'] - total['n']):.4f}")
