@@ -5,44 +5,49 @@ CPU time of the benches
 -----------------------
 
 The table gives each bench's CPU seconds, summed over its runs, in the ``signoff run`` inside
-``.ci/run`` on clean clones of three commits of 2026-12-23, with the four configurations side by side
-on 8 cores (``make cputime`` prints it). A command bench prints its own figure (cpu_s: its ngspice,
+``.ci/run`` on clean clones of three commits of 2026-12-23, with the four configurations side by
+side on 8 cores (``make cputime`` prints it). 8a4c811 is the last commit of release 0.3 that changes
+code; 6622cf7 differs from 62aaeea in docs and comments only, and 8a4c811 from 6622cf7 in where the
+bus capacitance reader lives and its tests. 6622cf7 and 8a4c811 wrote the same ``spec/values.csv``
+(compared line by line), and the datasheet made from 8a4c811's run differs from the one made from
+62aaeea's only in the run that it names. A command bench prints its own figure (cpu_s: its ngspice,
 model, logic and flow runs together); a deck's figure is ngspice's total analysis time, which leaves
 out the reading of the models. The whole of ``.ci/run`` took, as user and system time of its process
 tree from ``/usr/bin/time``:
 
-* 62aaeea: 167 CPU-minutes and 29 minutes 24 s of wall time;
-* feff68b: 193 CPU-minutes and 31 minutes 20 s;
-* c991f05: 184 CPU-minutes and 28 minutes 9 s.
+* 8a4c811: 157 CPU-minutes and 29 minutes 7 s of wall time;
+* 6622cf7: 149 CPU-minutes and 28 minutes 0 s;
+* 62aaeea: 167 CPU-minutes and 29 minutes 24 s.
 
 ===============  ============  =====  =======  =======  =======  ========================================
-bench            config        runs   62aaeea  feff68b  c991f05  note
+bench            config        runs   8a4c811  6622cf7  62aaeea  note
 ===============  ============  =====  =======  =======  =======  ========================================
-loop64           saat          3      3,653    4,667    3,999    transistor loop, front-end and model
-model_acc        saat          240    2,541    2,991    2,601    20 seeds, 4 temperatures, 3 corners
-int1_settle      saat          3      881      790      1,157    extracted core, second integrator's load
-int1_settle      saat_core     3      861      767      1,123    extracted core
-ctrl_flow        saat          1      678      877      809      stock flow, routing takes most of it
-model_cal        saat          60     530      645      565      20 seeds, 3 corners
-fe_slope         saat_fe       3      376      304      463      extracted front-end
-fe_slope         saat          3      347      311      390      extracted front-end
-fe_pss           saat          3      268      262      290      extracted front-end, two supplies
-power            saat          1      120      101      94       analog deck and the controller's activity
-fe_units         saat          20     70       74       75       mismatch seeds
-ota1_ac          saat_ota      3      38       39       26       extracted OTA
-ota1_ac          saat          3      23       20       23
-ctrl_bench       saat          1      16       16       –        Verilator, 13 cases
-sum1_leak        saat          40     11       12       12       mismatch seeds at tt and fast
-cmp              saat          23     10       11       12       corners and mismatch seeds
-ota2_ac          saat          3      6        4        4
-model_res        saat          1      5        5        5
-bias_start       saat          6      1        1        –        two temperatures at each corner
-ctrl_reset       saat          1      0        0        –        Icarus, about a second
+loop64           saat          3      3,352    3,228    3,653    transistor loop, front-end and model
+model_acc        saat          240    2,456    2,375    2,541    20 seeds, 4 temperatures, 3 corners
+int1_settle      saat_core     3      770      655      861      extracted core
+int1_settle      saat          3      752      679      881      extracted core, second integrator's load
+ctrl_flow        saat          1      730      737      678      stock flow, routing takes most of it
+model_cal        saat          60     533      467      530      20 seeds, 3 corners
+fe_slope         saat_fe       3      293      319      376      extracted front-end
+fe_slope         saat          3      284      235      347      extracted front-end
+fe_pss           saat          3      256      219      268      extracted front-end, two supplies
+power            saat          1      101      84       120      analog deck and the controller's activity
+fe_units         saat          20     88       83       70       mismatch seeds
+ota1_ac          saat_ota      3      36       32       38       extracted OTA
+ctrl_bench       saat          1      20       15       16       Verilator, 13 cases
+ota1_ac          saat          3      18       18       23
+sum1_leak        saat          40     13       11       11       mismatch seeds at tt and fast
+cmp              saat          23     10       11       10       corners and mismatch seeds
+ota2_ac          saat          3      5        6        6
+model_res        saat          1      5        6        5
+bias_start       saat          6      2        2        1        two temperatures at each corner
+ctrl_reset       saat          1      0        0        0        Icarus, about a second
 ===============  ============  =====  =======  =======  =======  ========================================
 
-A dash marks a bench that printed no time in that run. The benches sum to 174 CPU-minutes in the run
-of 62aaeea; the figures of one bench move by up to 17 % between runs of the same deck (loop64 in
-c991f05 and feff68b), with the load that the other benches put on the machine.
+The benches sum to 162 CPU-minutes in the run of 8a4c811 (153 and 174 in the others). The figures of
+one bench move between runs of the same deck with the load that the other benches put on the
+machine: by 13 % for loop64 (3,228 to 3,653 CPU-s) and by up to 43 % for the short ones (power, 84 to
+120 CPU-s).
 
 What brought the run from 211 CPU-minutes (869d612) to within the budget of 180:
 

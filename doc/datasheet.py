@@ -25,7 +25,7 @@ POWER_PNG = ROOT / "doc" / "datasheet_power.png"
 
 # The sign-off run that the datasheet describes, as its commit and date. The text and every figure
 # take it from here, so this is the one line to change before the datasheet is made again.
-RUN = "62aaeea (2026-12-23)"
+RUN = "8a4c811 (2026-12-23)"
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}

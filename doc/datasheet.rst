@@ -18,7 +18,7 @@ SPICE subcircuits, and ``saat_ctrl``, the controller in SystemVerilog, hardened 
 .. generated run
 
 Every table and figure below comes from one run of ``signoff run signoff/saat.toml`` on commit
-62aaeea (2026-12-23), unless it says otherwise.
+8a4c811 (2026-12-23), unless it says otherwise.
 
 .. end generated run
 

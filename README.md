@@ -35,7 +35,7 @@ benches simulate. `doc/` explains the design, its review and the failures met on
 ## Results
 
 Every figure below comes from `signoff run` on each configuration in `signoff/`, inside `.ci/run` on
-a clean clone of commit 62aaeea (2026-12-23), which took 29 minutes and 167 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
+a clean clone of commit 8a4c811 (2026-12-23), which took 29 minutes and 157 CPU-minutes on 8 cores, at the corners of the specification: tt (1.8 V,
 35 °C), slow (ss, 1.62 V, 0 °C, high R and C) and fast (ff, 1.98 V, 70 °C, low R and C). Each is the
 worst over the three corners unless a corner is named. "Extracted" means that the drawn cells in the
 bench (saat_fe, saat_ota, saat_sc1 and the assembled saat_core) were simulated from their extracted
