@@ -5,49 +5,53 @@ CPU time of the benches
 -----------------------
 
 The table gives each bench's CPU seconds, summed over its runs, in the ``signoff run`` inside
-``.ci/run`` on clean clones of three commits of 2026-12-23, with the four configurations side by
-side on 8 cores (``make cputime`` prints it). 8a4c811 is the last commit of release 0.3 that changes
-code; 6622cf7 differs from 62aaeea in docs and comments only, and 8a4c811 from 6622cf7 in where the
-bus capacitance reader lives and its tests. 6622cf7 and 8a4c811 wrote the same ``spec/values.csv``
-(compared line by line), and the datasheet made from 8a4c811's run differs from the one made from
-62aaeea's only in the run that it names. A command bench prints its own figure (cpu_s: its ngspice,
-model, logic and flow runs together); a deck's figure is ngspice's total analysis time, which leaves
-out the reading of the models. The whole of ``.ci/run`` took, as user and system time of its process
-tree from ``/usr/bin/time``:
+``.ci/run`` on clean clones of four commits of 2026-12-23, with the four configurations side by side
+on 8 cores (``make cputime`` prints it). 7c18942 differs from 8a4c811 in docs only, and 8a4c811 is
+the last commit of release 0.3 that changes code; 6622cf7 differs from 62aaeea in docs and comments
+only, and 8a4c811 from 6622cf7 in where the bus capacitance reader lives and its tests. 6622cf7,
+8a4c811 and 7c18942 wrote the same ``spec/values.csv`` (compared line by line), and the datasheet
+made from 8a4c811's run differs from the one made from 62aaeea's only in the run that it names. A
+command bench prints its own figure (cpu_s: its ngspice, model, logic and flow runs together); a
+deck's figure is ngspice's total analysis time, which leaves out the reading of the models. The
+whole of ``.ci/run`` took, as user and system time of its process tree from ``/usr/bin/time``:
 
-* 8a4c811: 157 CPU-minutes and 29 minutes 7 s of wall time;
+* 7c18942: 177 CPU-minutes and 30 minutes 8 s of wall time;
+* 8a4c811: 157 CPU-minutes and 29 minutes 7 s;
 * 6622cf7: 149 CPU-minutes and 28 minutes 0 s;
 * 62aaeea: 167 CPU-minutes and 29 minutes 24 s.
 
-===============  ============  =====  =======  =======  =======  ========================================
-bench            config        runs   8a4c811  6622cf7  62aaeea  note
-===============  ============  =====  =======  =======  =======  ========================================
-loop64           saat          3      3,352    3,228    3,653    transistor loop, front-end and model
-model_acc        saat          240    2,456    2,375    2,541    20 seeds, 4 temperatures, 3 corners
-int1_settle      saat_core     3      770      655      861      extracted core
-int1_settle      saat          3      752      679      881      extracted core, second integrator's load
-ctrl_flow        saat          1      730      737      678      stock flow, routing takes most of it
-model_cal        saat          60     533      467      530      20 seeds, 3 corners
-fe_slope         saat_fe       3      293      319      376      extracted front-end
-fe_slope         saat          3      284      235      347      extracted front-end
-fe_pss           saat          3      256      219      268      extracted front-end, two supplies
-power            saat          1      101      84       120      analog deck and the controller's activity
-fe_units         saat          20     88       83       70       mismatch seeds
-ota1_ac          saat_ota      3      36       32       38       extracted OTA
-ctrl_bench       saat          1      20       15       16       Verilator, 13 cases
-ota1_ac          saat          3      18       18       23
-sum1_leak        saat          40     13       11       11       mismatch seeds at tt and fast
-cmp              saat          23     10       11       10       corners and mismatch seeds
-ota2_ac          saat          3      5        6        6
-model_res        saat          1      5        6        5
-bias_start       saat          6      2        2        1        two temperatures at each corner
-ctrl_reset       saat          1      0        0        0        Icarus, about a second
-===============  ============  =====  =======  =======  =======  ========================================
+===============  ============  =====  =======  =======  =======  =======  ========================================
+bench            config        runs   7c18942  8a4c811  6622cf7  62aaeea  note
+===============  ============  =====  =======  =======  =======  =======  ========================================
+loop64           saat          3      4,057    3,352    3,228    3,653    transistor loop, front-end and model
+model_acc        saat          240    2,774    2,456    2,375    2,541    20 seeds, 4 temperatures, 3 corners
+int1_settle      saat_core     3      825      770      655      861      extracted core
+int1_settle      saat          3      865      752      679      881      extracted core, second integrator's load
+ctrl_flow        saat          1      686      730      737      678      stock flow, routing takes most of it
+model_cal        saat          60     560      533      467      530      20 seeds, 3 corners
+fe_slope         saat_fe       3      345      293      319      376      extracted front-end
+fe_slope         saat          3      307      284      235      347      extracted front-end
+fe_pss           saat          3      278      256      219      268      extracted front-end, two supplies
+power            saat          1      118      101      84       120      analog deck and the controller's activity
+fe_units         saat          20     77       88       83       70       mismatch seeds
+ota1_ac          saat_ota      3      27       36       32       38       extracted OTA
+ctrl_bench       saat          1      16       20       15       16       Verilator, 13 cases
+ota1_ac          saat          3      22       18       18       23
+sum1_leak        saat          40     12       13       11       11       mismatch seeds at tt and fast
+cmp              saat          23     11       10       11       10       corners and mismatch seeds
+ota2_ac          saat          3      6        5        6        6
+model_res        saat          1      7        5        6        5
+bias_start       saat          6      2        2        2        1        two temperatures at each corner
+ctrl_reset       saat          1      0        0        0        0        Icarus, about a second
+===============  ============  =====  =======  =======  =======  =======  ========================================
 
-The benches sum to 162 CPU-minutes in the run of 8a4c811 (153 and 174 in the others). The figures of
-one bench move between runs of the same deck with the load that the other benches put on the
-machine: by 13 % for loop64 (3,228 to 3,653 CPU-s) and by up to 43 % for the short ones (power, 84 to
-120 CPU-s).
+The benches sum to 183 CPU-minutes in the run of 7c18942, 162 in that of 8a4c811, 153 in that of
+6622cf7 and 174 in that of 62aaeea. In each of the four runs that sum is 4 to 7 CPU-minutes more
+than /usr/bin/time's figure for the whole process tree, and why is not known. The same code took 149
+to 177 CPU-minutes in all, so the whole of .ci/run stays within about 180 but with little margin.
+The figures of one bench move between runs of the same deck with the load that the other benches put
+on the machine: by 26 % for loop64 (3,228 to 4,057 CPU-s) and by up to 43 % for the short ones
+(power, 84 to 120 CPU-s).
 
 What brought the run from 211 CPU-minutes (869d612) to within the budget of 180:
 
